@@ -3,6 +3,7 @@ IO supply current, enabled and settled, whole circuit
 * began. It includes the 10 uA reference diode.
 
 .include netlist/akamux.spice
+.include netlist/core.spice
 .options method=gear reltol=1e-4 klu vntol=1e-5 abstol=1e-10
 
 * supplies and the reference current, sunk by the bench over an estimated 1 pF of wiring

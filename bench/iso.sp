@@ -3,6 +3,7 @@ off-channel isolation at 10 MHz, whole circuit
 * from 24 us; the peak-to-peak swing of the pad over the last 1 us is compared with the input.
 
 .include netlist/akamux.spice
+.include netlist/core.spice
 .options method=gear reltol=1e-4 klu vntol=1e-5 abstol=1e-10
 
 * supplies and the reference current, sunk by the bench over an estimated 1 pF of wiring

@@ -3,6 +3,7 @@ pad leakage in power-down, whole circuit
 * the tester at 0, 0.5, 1.0 and 1.5 V, 10 us each; a positive figure is current into the pad.
 
 .include netlist/akamux.spice
+.include netlist/core.spice
 .options method=gear reltol=1e-4 klu vntol=1e-5 abstol=1e-10
 
 * supplies and the reference current, sunk by the bench over an estimated 1 pF of wiring

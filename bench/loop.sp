@@ -2,6 +2,7 @@ buffer loop gain by double injection
 * The loop is broken between the pad and the ota's inverting input with a zero-DC
 * voltage probe and a current probe (Tian), so the operating point is the closed loop.
 
+.include netlist/core.spice
 .include netlist/ota.spice
 .include netlist/outstage.spice
 .include netlist/bias.spice
@@ -31,9 +32,7 @@ vtb5 tb5 0 0
 
 vsense sense 0 0.8
 rsense sense inp 10k
-xota inp inn fold1 fold2 pgate ngate vbp vcp vbn vcn vabp vabn vddio 0 ota
-xout pgate ngate fold2 pad vbp vbn vabp vabn pd pdb vddio 0 outstage
-xtrim fold1 fold2 t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 vbp vddio 0 trimdac
+xcore inp inn pad vbp vcp vbn vcn pd pdb t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 vddio 0 core
 xbias iref vbp vcp vbn vcn pd pdb vddio 0 bias
 xesd pad vddio 0 esd
 

@@ -2,6 +2,7 @@ supply rejection of the buffer
 * vddio carries the AC stimulus; the worst of 10 Hz to 100 kHz is printed for each
 * input level.
 
+.include netlist/core.spice
 .include netlist/ota.spice
 .include netlist/outstage.spice
 .include netlist/bias.spice
@@ -32,9 +33,7 @@ vtb5 tb5 0 0
 
 vsense sense 0 {level}
 rsense sense inp 10k
-xota inp pad fold1 fold2 pgate ngate vbp vcp vbn vcn vabp vabn vddio 0 ota
-xout pgate ngate fold2 pad vbp vbn vabp vabn pd pdb vddio 0 outstage
-xtrim fold1 fold2 t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 vbp vddio 0 trimdac
+xcore inp pad pad vbp vcp vbn vcn pd pdb t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 vddio 0 core
 xbias iref vbp vcp vbn vcn pd pdb vddio 0 bias
 xesd pad vddio 0 esd
 

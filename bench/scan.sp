@@ -3,6 +3,7 @@ channel scan through the control logic, whole circuit
 * is read over 0.3 us ending 2.9 us after each sel edge, after ready.
 
 .include netlist/akamux.spice
+.include netlist/core.spice
 .options method=gear reltol=1e-4 klu vntol=1e-5 abstol=1e-10
 
 * supplies and the reference current, sunk by the bench over an estimated 1 pF of wiring

@@ -3,6 +3,7 @@ channel switch settling, whole circuit
 * 26.02 us; each settling time runs from the sel pin edge to the last 1 mV crossing.
 
 .include netlist/akamux.spice
+.include netlist/core.spice
 .options method=gear reltol=1e-4 klu vntol=1e-5 abstol=1e-10
 
 * supplies and the reference current, sunk by the bench over an estimated 1 pF of wiring

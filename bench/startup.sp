@@ -5,6 +5,7 @@ start-up with the core supply absent, ramping and dropping, whole circuit
 * channels open.
 
 .include netlist/akamux.spice
+.include netlist/core.spice
 .options method=gear reltol=1e-4 klu vntol=1e-5 abstol=1e-10
 
 * supplies and the reference current, sunk by the bench over an estimated 1 pF of wiring

@@ -28,9 +28,7 @@ xshiftt5 trim5 t5 tb5 clear vdd_core vddio vss lshift
 * signal path
 xmux in0 in1 in2 in3 in4 in5 in6 in7 muxout pad on0 on1 on2 on3 on4 on5 on6 on7
 + onb0 onb1 onb2 onb3 onb4 onb5 onb6 onb7 pd pdb vddio vss mux8
-xota muxout pad fold1 fold2 pgate ngate vbp vcp vbn vcn vabp vabn vddio vss ota
-xout pgate ngate fold2 pad vbp vbn vabp vabn pd pdb vddio vss outstage
-xtrim fold1 fold2 t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 vbp vddio vss trimdac
+xcore muxout pad pad vbp vcp vbn vcn pd pdb t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 vddio vss core
 xbias iref vbp vcp vbn vcn pd pdb vddio vss bias
 
 * pad protection

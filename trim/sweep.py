@@ -43,12 +43,10 @@ def deck(process, seed):
     lines = [f"trim code sweep, {process}, seed {seed}",
              f".lib cornerMOShv.lib {library}", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ",
              f".option seed={seed}" if seed else "", ".temp 27", ".options method=gear reltol=1e-4",
-             *(f".include {ROOT / 'netlist' / name}.spice" for name in ("ota", "outstage", "bias", "trimdac")),
+             *(f".include {ROOT / 'netlist' / name}.spice" for name in ("core", "ota", "outstage", "bias", "trimdac")),
              "vsupply vddio 0 3.3", "iref iref 0 10u", "vpd pd 0 0", "vpdb pdb 0 3.3",
              "vsense sense 0 0.8", "rsense sense inp 10k",
-             "xota inp pad fold1 fold2 pgate ngate vbp vcp vbn vcn vabp vabn vddio 0 ota",
-             "xout pgate ngate fold2 pad vbp vbn vabp vabn pd pdb vddio 0 outstage",
-             "xtrim fold1 fold2 t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 vbp vddio 0 trimdac",
+             "xcore inp pad pad vbp vcp vbn vcn pd pdb t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 vddio 0 core",
              "xbias iref vbp vcp vbn vcn pd pdb vddio 0 bias", "cload pad 0 20p"]
     lines += [f"vt{bit} t{bit} 0 0" for bit in range(6)] + [f"vtb{bit} tb{bit} 0 3.3" for bit in range(6)]
     lines += [".control", "let code = 0", f"while code < {CODES}", "  let bit = 0", "  while bit < 6",
