@@ -9,10 +9,13 @@ buffer loop gain by double injection
 .include netlist/trimdac.spice
 .include netlist/esd.spice
 
-.options method=gear reltol=1e-4
+.options method=gear
 
 vsupply vddio 0 {vdd}
-iref iref 0 10u
+* reference current, sunk by a mirror so that it has a real compliance
+ireference vddio nref 10u
+xrefd nref nref 0 0 sg13_hv_nmos w=10u l=4u ng=1
+xrefo iref nref 0 0 sg13_hv_nmos w=10u l=4u ng=1
 vpd pd 0 0
 vpdb pdb 0 {vdd}
 

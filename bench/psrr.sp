@@ -1,6 +1,7 @@
 supply rejection of the buffer
 * vddio carries the AC stimulus; the worst of 10 Hz to 100 kHz is printed for each
-* input level.
+* input level. A second pass opens the loop for AC (the inverting input keeps its DC level
+* through lfb and cfb) and prints the open-loop path from vddio to the pad at 100 kHz.
 
 .include netlist/core.spice
 .include netlist/ota.spice
@@ -9,13 +10,15 @@ supply rejection of the buffer
 .include netlist/trimdac.spice
 .include netlist/esd.spice
 
-.options method=gear reltol=1e-4
+.options method=gear
 
 vsupply vddio 0 dc {vdd} ac 1
-* the reference current comes from a source tied to ground, as from the bench
-iref iref 0 10u
+* reference current, sunk by a ground-referenced mirror as on the bench
+ireference vddio nref 10u
+xrefd nref nref 0 0 sg13_hv_nmos w=10u l=4u ng=1
+xrefo iref nref 0 0 sg13_hv_nmos w=10u l=4u ng=1
 vpd pd 0 0
-vpdb pdb 0 {vdd}
+epdb pdb 0 vddio 0 1
 
 * trim at mid code 100000, bit lines follow vddio as the shifters' outputs do
 vt0 t0 0 0
@@ -33,7 +36,7 @@ vtb5 tb5 0 0
 
 vsense sense 0 {level}
 rsense sense inp 10k
-xcore inp pad pad vbp vcp vbn vcn pd pdb t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 vddio 0 core
+xcore inp fb pad vbp vcp vbn vcn pd pdb t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 vddio 0 core
 xbias iref vbp vcp vbn vcn pd pdb vddio 0 bias
 xesd pad vddio 0 esd
 
@@ -41,11 +44,16 @@ cload pad 0 20p
 cbondpad pad 0 0.25p
 cwirepad pad 0 150f
 
+* feedback, closed for the first pass
+lfb pad fb 1n
+cfb fb 0 1e-18
+
 .param level=0.8
 
 .control
 save v(pad)
 let worst = 1000
+let path = -1000
 foreach level 0.2 0.8 1.4
   alterparam level = $level
   reset
@@ -57,7 +65,22 @@ foreach level 0.2 0.8 1.4
     let worst = lowest
   end
 end
+
+* open loop for AC; reset restores the elements, so they are altered after it
+foreach level 0.2 0.8 1.4
+  alterparam level = $level
+  reset
+  alter lfb = 1e9
+  alter cfb = 1
+  ac lin 1 100k 100k
+  let gain = vecmax(db(v(pad)))
+  print gain
+  if gain > path
+    let path = gain
+  end
+end
 let psrr_db = worst
-print psrr_db
+let supply_path_db = path
+print psrr_db supply_path_db
 .endc
 .end

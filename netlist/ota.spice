@@ -1,32 +1,34 @@
-.subckt ota inp inn fold1 fold2 pgate ngate vbp vcp vbn vcn vabp vabn vddio vss
+.subckt ota inp inn fold1 fold2 pgate ngate vbp vcp vbn vcn vabp vabn pd pdb vddio vss
 
 * tail and input pair
-xtail tail vbp vddio vddio sg13_hv_pmos w=35u l=4u ng=4 ; gm/id 5, L 4u, W 35u, 4 fingers, 2 dummies, 18 uA tail, long L for rejection
-xpin fold2 inp tail tail sg13_hv_pmos w=140u l=4u ng=14 ; gm/id 12, L 4u, W 140u, 14 fingers, 2 dummies, pair, common centroid with xpfb
-xpfb fold1 inn tail tail sg13_hv_pmos w=140u l=4u ng=14 ; gm/id 12, L 4u, W 140u, 14 fingers, 2 dummies, pair, common centroid with xpin
+* The pair sits in the vddio well: a well tied to the common source would carry every
+* channel step through its junctions into the fold nodes and the 10 kOhm-driven input.
+xtail tail vbp vddio vddio sg13_hv_pmos w=35.4u l=4u ng=4 ; gm/id 5, L 4u, W 35.4u, 4 fingers, 2 dummies, 18 uA tail, long L for rejection
+xpin fold2 inp tail vddio sg13_hv_pmos w=110.76u l=3u ng=12 ; gm/id 12, L 3u, W 110.76u, 12 fingers, 2 dummies, pair, common centroid with xpfb
+xpfb fold1 inn tail vddio sg13_hv_pmos w=110.76u l=3u ng=12 ; gm/id 12, L 3u, W 110.76u, 12 fingers, 2 dummies, pair, common centroid with xpin
 
-* fold sinks
-xsink1 fold1 vbn vss vss sg13_hv_nmos w=34u l=12u ng=4 ; gm/id 5, L 12u, W 34u, 4 fingers, 2 dummies, fold sink 20 uA
-xsink2 fold2 vbn vss vss sg13_hv_nmos w=34u l=12u ng=4 ; gm/id 5, L 12u, W 34u, 4 fingers, 2 dummies, fold sink 20 uA
+* fold sinks, 1.5 times the tail
+xsink1 fold1 vbn vss vss sg13_hv_nmos w=156.08u l=6u ng=16 ; gm/id 9 at ff and 125 C, L 6u, W 156.08u, 16 fingers, 2 dummies, 27 uA, area for matching
+xsink2 fold2 vbn vss vss sg13_hv_nmos w=156.08u l=6u ng=16 ; gm/id 9 at ff and 125 C, L 6u, W 156.08u, 16 fingers, 2 dummies, 27 uA, area for matching
 
 * nmos cascodes
-xncas1 mirror vcn fold1 vss sg13_hv_nmos w=11.5u l=1u ng=2 ; gm/id 12, L 1u, W 11.5u, 2 fingers, 2 dummies, fold cascode
-xncas2 ngate vcn fold2 vss sg13_hv_nmos w=11.5u l=1u ng=2 ; gm/id 12, L 1u, W 11.5u, 2 fingers, 2 dummies, fold cascode
+xncas1 mirror vcn fold1 vss sg13_hv_nmos w=95.95u l=1u ng=10 ; gm/id 20, L 1u, W 95.95u, 10 fingers, 2 dummies, fold cascode
+xncas2 ngate vcn fold2 vss sg13_hv_nmos w=95.95u l=1u ng=10 ; gm/id 20, L 1u, W 95.95u, 10 fingers, 2 dummies, fold cascode
 
 * low-voltage cascode pmos mirror
-xsrc1 top1 mirror vddio vddio sg13_hv_pmos w=27.8u l=5u ng=3 ; gm/id 5, L 5u, W 27.8u, 3 fingers, 2 dummies, mirror input
-xsrc2 top2 mirror vddio vddio sg13_hv_pmos w=27.8u l=5u ng=3 ; gm/id 5, L 5u, W 27.8u, 3 fingers, 2 dummies, mirror output
-xpcas1 mirror vcp top1 vddio sg13_hv_pmos w=39.4u l=1u ng=4 ; gm/id 12, L 1u, W 39.4u, 4 fingers, 2 dummies, mirror cascode
-xpcas2 pgate vcp top2 vddio sg13_hv_pmos w=39.4u l=1u ng=4 ; gm/id 12, L 1u, W 39.4u, 4 fingers, 2 dummies, mirror cascode
-
-* fold-node clamps
-* When the pad slews faster than a fold branch can carry the Miller current, fold2 follows
-* the pad, its cascode cuts off and the loop falls into a limit cycle. The diodes hold both
-* fold nodes below about 0.7 V. They carry under 1 nA at 27 C and up to 0.2 uA at ff and 125 C.
-xclamp1 fold1 fold1 vss vss sg13_hv_nmos w=1u l=1u ng=1 ; clamp, L 1u, W 1u, 1 finger, no dummies, matches xclamp2
-xclamp2 fold2 fold2 vss vss sg13_hv_nmos w=1u l=1u ng=1 ; clamp, L 1u, W 1u, 1 finger, no dummies, holds fold2 near its level
+xsrc1 top1 mirror vddio vddio sg13_hv_pmos w=46.75u l=5u ng=5 ; gm/id 5, L 5u, W 46.75u, 5 fingers, 2 dummies, mirror input
+xsrc2 top2 mirror vddio vddio sg13_hv_pmos w=46.75u l=5u ng=5 ; gm/id 5, L 5u, W 46.75u, 5 fingers, 2 dummies, mirror output
+xpcas1 mirror vcp top1 vddio sg13_hv_pmos w=160.395u l=1u ng=17 ; gm/id 16, L 1u, W 160.395u, 17 fingers, 2 dummies, mirror cascode
+xpcas2 pgate vcp top2 vddio sg13_hv_pmos w=160.395u l=1u ng=17 ; gm/id 16, L 1u, W 160.395u, 17 fingers, 2 dummies, mirror cascode
 
 * floating class-ab control
-xabp ngate vabp pgate pgate sg13_hv_pmos w=12u l=1u ng=2 ; gm/id 10, L 1u, W 12u, 2 fingers, 2 dummies, floating class-ab pmos
-xabn pgate vabn ngate vss sg13_hv_nmos w=3.6u l=1u ng=1 ; gm/id 10, L 1u, W 3.6u, 1 finger, 2 dummies, floating class-ab nmos
+xabp ngate vabp pgate pgate sg13_hv_pmos w=20.445u l=1u ng=3 ; gm/id 10, L 1u, W 20.445u, 3 fingers, 2 dummies, floating class-ab pmos
+xabn pgate vabn ngate vss sg13_hv_nmos w=6.055u l=1u ng=1 ; gm/id 10.5, L 1u, W 6.055u, 1 finger, 2 dummies, floating class-ab nmos
+
+* power-down
+* Long switches keep their leakage into the fold nodes far below a trim step when hot.
+xtailoff tail pd vss vss sg13_hv_nmos w=1u l=2u ng=1 ; switch, L 2u, W 1u, tail to vss in power-down
+xfold1off fold1 pd vss vss sg13_hv_nmos w=1u l=2u ng=1 ; switch, L 2u, W 1u, fold1 to vss in power-down
+xfold2off fold2 pd vss vss sg13_hv_nmos w=1u l=2u ng=1 ; switch, L 2u, W 1u, fold2 to vss in power-down
+xmirroroff mirror pdb vddio vddio sg13_hv_pmos w=1u l=2u ng=1 ; switch, L 2u, W 1u, mirror gate to vddio in power-down
 .ends
