@@ -16,10 +16,8 @@ vsupply vddio 0 {vdd}
 vpd pd 0 0
 vpdb pdb 0 {vdd}
 
-* reference current, sunk by a mirror so that it has a real compliance
-ireference vddio nref 10u
-xrefd nref nref 0 0 sg13_hv_nmos w=10u l=4u ng=1
-xrefo iref nref 0 0 sg13_hv_nmos w=10u l=4u ng=1
+* reference current, sunk with a 0.1 V compliance knee as a tester source would
+biref iref 0 i = 10u * tanh(v(iref) / 0.1)
 
 * trim at mid code 100000
 vt0 t0 0 0

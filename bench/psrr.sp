@@ -13,10 +13,8 @@ supply rejection of the buffer
 .options method=gear
 
 vsupply vddio 0 dc {vdd} ac 1
-* reference current, sunk by a ground-referenced mirror as on the bench
-ireference vddio nref 10u
-xrefd nref nref 0 0 sg13_hv_nmos w=10u l=4u ng=1
-xrefo iref nref 0 0 sg13_hv_nmos w=10u l=4u ng=1
+* reference current, sunk with a 0.1 V compliance knee as a tester source would
+biref iref 0 i = 10u * tanh(v(iref) / 0.1)
 vpd pd 0 0
 epdb pdb 0 vddio 0 1
 

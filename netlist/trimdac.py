@@ -2,20 +2,17 @@
 
 import sys
 
-UNIT_L = "12.5u"
-STACK = 5
+UNIT_L = "62.5u"
 BITS = 6
 
 
 def unit():
-    lines = [".subckt trimunit out vbp vddio"]
-    for k in range(1, STACK + 1):
-        drain = "out" if k == STACK else f"n{k}"
-        source = "vddio" if k == 1 else f"n{k - 1}"
-        note = "top of the stack" if k == 1 else "bottom of the stack" if k == STACK else "stack"
-        lines.append(f"xs{k} {drain} vbp {source} vddio sg13_hv_pmos w=0.3u l={UNIT_L} ng=1"
-                     f" ; gm/id 5, L {UNIT_L}, W 0.3u, 1 finger, dummies at the array edge, {note}")
-    return lines + [".ends"]
+    # One long device: a stack of short ones left four nodes of a few fF each between
+    # devices at the edge of conduction, and the enable transient stopped on them.
+    return [".subckt trimunit out vbp vddio",
+            f"xs1 out vbp vddio vddio sg13_hv_pmos w=0.3u l={UNIT_L} ng=1"
+            f" ; gm/id 5, L {UNIT_L}, W 0.3u, 1 finger, dummies at the array edge, unit current source",
+            ".ends"]
 
 
 def dac():

@@ -93,3 +93,21 @@ def test_sweep_missing_code_fails():
         analyse(short)
     with pytest.raises(SweepError):
         analyse(ideal()[:63])
+
+
+from trim.offset import BenchError, measure_value  # noqa: E402
+
+
+def test_measure_value_reads_its_own_name():
+    lines = ["seg10 = 9.0e-03", "seg1 = -1.25e-03", "seg1_other = 5"]
+    assert measure_value(lines, "seg1") == pytest.approx(-1.25e-3)
+    assert measure_value(lines, "seg10") == pytest.approx(9.0e-3)
+
+
+def test_measure_value_missing_or_garbled_fails():
+    with pytest.raises(BenchError):
+        measure_value(["seg2 = 1.0"], "seg3")
+    with pytest.raises(BenchError):
+        measure_value(["seg3 = failed"], "seg3")
+    with pytest.raises(BenchError):
+        measure_value(["seg3 = 1.0e-3x"], "seg3")

@@ -33,7 +33,7 @@ MAX_STEP = "100n"
 SUPPLIES = [f"vvddio vddio 0 pwl(0 0 {RAMP_US}u {{vdd}})",
             f"vvddcore vdd_core 0 pwl(0 0 0.5u 0 {RAMP_US + 0.5}u {{vdd_core}})"]
 SELECT = f"pwl(0 0 {RAMP_US + 1}u 0 {RAMP_US + 1.1}u {{vdd_core}})"
-OPTIONS = ".options method=gear reltol=1e-4 klu vntol=1e-5 abstol=1e-10"
+OPTIONS = ".options method=gear"
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 
 
@@ -42,6 +42,15 @@ ROOT = Path(__file__).resolve().parent.parent
 
 class BenchError(Exception):
     pass
+
+
+def measure_value(lines, name):
+    """The value that ngspice printed as 'name = value', or a BenchError."""
+    for line in lines:
+        match = re.match(rf"\s*{re.escape(name)}\s*=\s*({NUMBER})(?:\s|$)", line)
+        if match:
+            return float(match.group(1))
+    raise BenchError(f"measure {name} failed")
 
 
 def environment():
@@ -86,8 +95,9 @@ def bits(code):
 def macro(trim_sources, supply_sources, sense0, select):
     lines = [f".include {ROOT / 'netlist' / 'akamux.spice'}", f".include {ROOT / 'netlist' / 'core.spice'}", ""]
     lines += supply_sources
-    lines += ["* reference current, sunk by the bench over an estimated 1 pF of wiring",
-              f"iiref iref 0 pwl(0 0 {RAMP_US}u 10u)", "ciref iref 0 1p", ""]
+    lines += ["* reference current, sunk with a 0.1 V compliance knee over an estimated 1 pF of wiring",
+              "biref iref 0 i = 10u * tanh(v(iref) / 0.1)",
+              "ciref iref 0 1p", ""]
 
     lines.append("* sense points, each through 10 kOhm")
     lines.append(f"vsense0 sense0 0 {sense0}")
@@ -148,13 +158,6 @@ class Spice:
                 raise BenchError(f"ngspice during '{text}': {line}")
         return lines
 
-    def value(self, expression):
-        for line in self.command(f"print {expression}"):
-            match = re.match(rf"\s*\S.*=\s*({NUMBER})\s*$", line)
-            if match:
-                return float(match.group(1))
-        raise BenchError(f"no value for {expression}")
-
     def close(self):
         try:
             self.process.stdin.write("quit\n")
@@ -196,11 +199,8 @@ def trim_search(env, workdir):
             stops.append(end)
             name = f"step{len(stops)}"
             spice.command("let deviation = v(pad) - v(sense0)")
-            for line in spice.command(f"meas tran {name} avg deviation from={end - AVERAGE_US}u to={end}u"):
-                match = re.match(rf"\s*{name}\s*=\s*({NUMBER})", line)
-                if match:
-                    return 1000 * float(match.group(1))
-            raise BenchError(f"measure {name} failed at code {code}")
+            lines = spice.command(f"meas tran {name} avg deviation from={end - AVERAGE_US}u to={end}u")
+            return 1000 * measure_value(lines, name)
 
         code, readings = search(measure)
     finally:
@@ -224,10 +224,10 @@ def schedule(codes):
     return segments, start
 
 
-def measurement(env, workdir, trimmed):
-    segments, stop = schedule((MID_CODE, trimmed))
-    lines = ["offset at the run's temperature and supply"]
-    lines += header(env["SIGNOFF_HEADER"])
+def measurement(env, workdir, codes, temp=None, name="measure"):
+    segments, stop = schedule(codes)
+    lines = ["offset at the run's supply"]
+    lines += header(env["SIGNOFF_HEADER"], temp)
     lines += [f".include {env['SIGNOFF_NETLIST']}", OPTIONS, ""]
     vdd_core = float(env["SIGNOFF_VDD_CORE"])
     trim = []
@@ -250,25 +250,26 @@ def measurement(env, workdir, trimmed):
         end = start + SEGMENT_US - EDGE_US
         lines.append(f"meas tran seg{index} avg deviation from={end - AVERAGE_US}u to={end}u")
     lines += [".endc", ".end"]
-    deck = workdir / "measure.sp"
+    deck = workdir / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
 
     run = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, capture_output=True, text=True,
                          env=spice_environment())
-    (workdir / "measure.log").write_text(run.stdout + run.stderr)
+    (workdir / f"{name}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
-        raise BenchError(f"ngspice exited with {run.returncode}; see measure.log")
+        raise BenchError(f"ngspice exited with {run.returncode}; see {name}.log")
 
-    figures = {}
-    for index, (code, level, _) in enumerate(segments):
-        match = re.search(rf"^seg{index}\s*=\s*({NUMBER})", run.stdout, re.M)
-        if not match:
-            raise BenchError(f"measure seg{index} failed; see measure.log")
-        figures[(code, level)] = 1000 * float(match.group(1))
-    return figures
+    output = run.stdout.splitlines()
+    return {(code, level): 1000 * measure_value(output, f"seg{index}")
+            for index, (code, level, _) in enumerate(segments)}
 
 
 def main():
+    # --drift: the trimmed offset at the run's temperature against the same at 27 C
+    drift = sys.argv[1:] == ["--drift"]
+    if sys.argv[1:] and not drift:
+        print(f"offset bench: unknown arguments {' '.join(sys.argv[1:])}", file=sys.stderr)
+        return 2
     try:
         env = environment()
         workdir = Path(env["SIGNOFF_DIR"])
@@ -277,10 +278,20 @@ def main():
         for trial, value in sorted(readings.items()):
             print(f"search_code_{trial}_mv = {value:.4f}")
         print(f"trim_code = {code}")
-        figures = measurement(env, workdir, code)
+        if drift:
+            hot_or_cold = measurement(env, workdir, (code,))
+            reference = measurement(env, workdir, (code,), SEARCH_TEMP, "reference")
+        else:
+            figures = measurement(env, workdir, (MID_CODE, code))
     except (BenchError, TrimError, OSError) as error:
         print(f"offset bench: {error}", file=sys.stderr)
         return 1
+
+    if drift:
+        for level in LEVELS:
+            print(f"trimmed_27c_mv = {reference[(code, level)]:.4f}")
+            print(f"drift_mv = {hot_or_cold[(code, level)] - reference[(code, level)]:.4f}")
+        return 0
 
     for level in LEVELS:
         print(f"untrimmed_mv = {figures[(MID_CODE, level)]:.4f}")
