@@ -51,7 +51,7 @@ trim-sweep: build/spice/.spiceinit
 	$(PYTHON) trim/sweep.py --jobs $(JOBS)
 
 # block decks with their own corner lines, run by hand from bench/
-BLOCK_DECKS = mux_ron clamp_ramp esd_leak lshift_cross coredet
+BLOCK_DECKS = mux_ron esd_leak lshift_cross coredet
 .PHONY: blocks
 blocks: build/spice/.spiceinit
 	mkdir -p build/blocks

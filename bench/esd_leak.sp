@@ -4,6 +4,7 @@ pad leakage of the esd devices and off current of the rail clamp in power-down
 .lib cornerMOShv.lib mos_ff
 .lib cornerRES.lib res_bcs
 .lib cornerCAP.lib cap_bcs
+.lib cornerDIO.lib dio_ff
 .temp 125
 .param vdd=3.6
 

@@ -1,6 +1,6 @@
 human-body-model discharge into the pad and into vddio, unpowered
 
-.options method=gear reltol=1e-4
+.options method=gear
 
 .include netlist/esd.spice
 .include netlist/railclamp.spice
@@ -33,7 +33,9 @@ bshortzap 0 short i=hbm(time)
 vshort short 0 0
 
 .control
-tran 0.01n 300n 0 0.01n
+* The run covers ten decay constants. The rail clamp turns off while the tail of the
+* discharge still flows, and vddio can rise again at that point.
+tran 0.01n 1500n 0 0.01n
 meas tran padpeak max v(pad)
 meas tran padrailpeak max v(padrail)
 meas tran railpeak max v(rail)

@@ -1,63 +1,65 @@
-off-channel isolation at 10 MHz, whole circuit
-* Channel 0 is selected at 0.8 V. Channel 1, off, carries 0.2 V peak at 10 MHz about 0.8 V
-* from 24 us; the peak-to-peak swing of the pad over the last 1 us is compared with the input.
+off-channel isolation at 10 MHz
 
-.include netlist/akamux.spice
 .include netlist/core.spice
-.options method=gear reltol=1e-4 klu vntol=1e-5 abstol=1e-10
+.include netlist/ota.spice
+.include netlist/outstage.spice
+.include netlist/trimdac.spice
+.include netlist/mux8.spice
+.include netlist/bias.spice
+.include netlist/esd.spice
+.options method=gear
 
-* supplies and the reference current, sunk by the bench over an estimated 1 pF of wiring
-vvddio vddio 0 pwl(0 0 10u {vdd})
-vvddcore vdd_core 0 pwl(0 0 2u 0 12u {vdd_core})
-iiref iref 0 pwl(0 0 10u 10u)
+vsupply vddio 0 {vdd}
+
+* reference current, sunk by the bench over an estimated 1 pF of wiring
+* The sink follows its node down to vss over about 0.1 V, as a real current sink would,
+* so the bias sees a source with compliance rather than an ideal current.
+biref iref 0 i=10u*tanh(v(iref)/0.05)
 ciref iref 0 1p
 
-* control logic in Icarus
-* The 20 MHz clock is a sinusoid between the core rails into the logic's input bridge. A
-* source with corners would cut the timestep of the whole macro at every clock edge.
-vclk clk_pin 0 sin({0.5*vdd_core} {0.5*vdd_core} 20meg 0 0 -90)
-rclk clk_pin clk 1k
-* An input between in_low and in_high reaches Icarus as x, and 0 to x to 1 makes two
-* rising edges, so the input bridges switch at one threshold.
-.model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl.vvp"]
-.model core_in adc_bridge in_low={0.5*vdd_core} in_high={0.5*vdd_core} rise_delay=100p fall_delay=100p
-.model core_out dac_bridge out_low=0 out_high={vdd_core} out_undef={0.5*vdd_core} t_rise=1n t_fall=1n
-rrst rst_pin rst_n 1k
-ren en_pin en 1k
-rsel2 sel2_pin sel2 1k
-rsel1 sel1_pin sel1 1k
-rsel0 sel0_pin sel0 1k
-crst rst_n 0 5f
-cen en 0 5f
-csel2 sel2 0 5f
-csel1 sel1 0 5f
-csel0 sel0 0 5f
-ainputs [clk rst_n en sel2 sel1 sel0] [clk_d rst_d en_d sel2_d sel1_d sel0_d] core_in
-alogic [clk_d rst_d en_d sel2_d sel1_d sel0_d] [ch7_d ch6_d ch5_d ch4_d ch3_d ch2_d ch1_d ch0_d enable_d ready_d] ctrl_logic
-aoutputs [ch7_d ch6_d ch5_d ch4_d ch3_d ch2_d ch1_d ch0_d enable_d ready_d] [ch7_a ch6_a ch5_a ch4_a ch3_a ch2_a ch1_a ch0_a enable_a ready_a] core_out
+* select lines at the level shifters' output levels, channel 0 on
+von0 on0 0 {vdd}
+vonb0 onb0 0 0
+von1 on1 0 0
+vonb1 onb1 0 {vdd}
+von2 on2 0 0
+vonb2 onb2 0 {vdd}
+von3 on3 0 0
+vonb3 onb3 0 {vdd}
+von4 on4 0 0
+vonb4 onb4 0 {vdd}
+von5 on5 0 0
+vonb5 onb5 0 {vdd}
+von6 on6 0 0
+vonb6 onb6 0 {vdd}
+von7 on7 0 0
+vonb7 onb7 0 {vdd}
+vpd pd 0 0
+vpdb pdb 0 {vdd}
 
-* the logic's output buffers
-xbufch0 ch0 ch0_a vdd_core 0 sg13g2_buf_1
-xbufch1 ch1 ch1_a vdd_core 0 sg13g2_buf_1
-xbufch2 ch2 ch2_a vdd_core 0 sg13g2_buf_1
-xbufch3 ch3 ch3_a vdd_core 0 sg13g2_buf_1
-xbufch4 ch4 ch4_a vdd_core 0 sg13g2_buf_1
-xbufch5 ch5 ch5_a vdd_core 0 sg13g2_buf_1
-xbufch6 ch6 ch6_a vdd_core 0 sg13g2_buf_1
-xbufch7 ch7 ch7_a vdd_core 0 sg13g2_buf_1
-xbufen enable enable_a vdd_core 0 sg13g2_buf_1
-xbufready ready ready_a vdd_core 0 sg13g2_buf_1
-cready ready 0 20f
+* trim at mid code 100000
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 0
+vt5 t5 0 {vdd}
+vtb0 tb0 0 {vdd}
+vtb1 tb1 0 {vdd}
+vtb2 tb2 0 {vdd}
+vtb3 tb3 0 {vdd}
+vtb4 tb4 0 {vdd}
+vtb5 tb5 0 0
 
-* trim pins at mid code 100000
-xbuftrim0 trim0 0 vdd_core 0 sg13g2_buf_1
-xbuftrim1 trim1 0 vdd_core 0 sg13g2_buf_1
-xbuftrim2 trim2 0 vdd_core 0 sg13g2_buf_1
-xbuftrim3 trim3 0 vdd_core 0 sg13g2_buf_1
-xbuftrim4 trim4 0 vdd_core 0 sg13g2_buf_1
-xbuftrim5 trim5 vdd_core vdd_core 0 sg13g2_buf_1
-
-* sense points, each through 10 kOhm
+* sense points, each through 10 kOhm; channel 1 is off and carries the signal
+vsense0 sense0 0 0.8
+vsense1 sense1 0 dc 0.8 ac 1
+vsense2 sense2 0 0.6
+vsense3 sense3 0 1.0
+vsense4 sense4 0 0.35
+vsense5 sense5 0 1.25
+vsense6 sense6 0 0.2
+vsense7 sense7 0 0.5
 rsense0 sense0 in0 10k
 rsense1 sense1 in1 10k
 rsense2 sense2 in2 10k
@@ -67,35 +69,56 @@ rsense5 sense5 in5 10k
 rsense6 sense6 in6 10k
 rsense7 sense7 in7 10k
 
-xdut in0 in1 in2 in3 in4 in5 in6 in7 pad iref ch0 ch1 ch2 ch3 ch4 ch5 ch6 ch7 enable
-+ trim0 trim1 trim2 trim3 trim4 trim5 vdd_core vddio 0 akamux
+* coupling between neighbouring input lines, an estimate
+* The input lines are taken to run side by side in Metal2 for 50 um at 1 um spacing. The
+* kit's Magic extraction rules give the Metal2 sidewall coupling as 40.981 / (spacing - 0.033)
+* aF per um of run, with the spacing in um, so 42.4 aF/um here and 2.1 fF between
+* neighbours. The second AC run sets it to zero for comparison.
+.param ccouple=2.1f
+ccouple01 in0 in1 {ccouple}
+ccouple12 in1 in2 {ccouple}
+ccouple23 in2 in3 {ccouple}
+ccouple34 in3 in4 {ccouple}
+ccouple45 in4 in5 {ccouple}
+ccouple56 in5 in6 {ccouple}
+ccouple67 in6 in7 {ccouple}
+
+* signal path as in the top level, buffer in unity gain through the mux's feedback
+xmux in0 in1 in2 in3 in4 in5 in6 in7 muxout pad on0 on1 on2 on3 on4 on5 on6 on7
++ onb0 onb1 onb2 onb3 onb4 onb5 onb6 onb7 pd pdb vddio 0 mux8
+xcore muxout pad pad vbp vcp vbn vcn pd pdb t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 vddio 0 core
+xbias iref vbp vcp vbn vcn pd pdb vddio 0 bias
+xesd pad vddio 0 esd
+
+* estimated wire loads of the top level
+cwirepad pad 0 150f
+cwirevbp vbp 0 100f
+cwirevbn vbn 0 80f
+cwirepd pd 0 120f
+cwirepdb pdb 0 120f
 
 * load: 20 pF and the bond pad, 0.25 pF estimated from the kit's metal figures
 cload pad 0 20p
 cbondpad pad 0 0.25p
 
-vsense0 sense0 0 0.8
-vsense1 sense1 0 sin(0.8 0.2 10meg 24u)
-vsense2 sense2 0 0.6
-vsense3 sense3 0 1.0
-vsense4 sense4 0 0.35
-vsense5 sense5 0 1.25
-vsense6 sense6 0 0.2
-vsense7 sense7 0 0.5
-
-* pins: reset released at 13.02 us, en at 13.52 us, channel 0
-vrst rst_pin 0 pwl(0 0 13.02u 0 13.0205u {vdd_core})
-ven en_pin 0 pwl(0 0 13.52u 0 13.5205u {vdd_core})
-vsel2 sel2_pin 0 0
-vsel1 sel1_pin 0 0
-vsel0 sel0_pin 0 0
-
 .control
 save v(pad) v(sense1)
-tran 1n 30u 0 2n
-meas tran padpp pp v(pad) from=29u to=30u
-meas tran inpp pp v(sense1) from=29u to=30u
-let isolation_db = 20 * log10(inpp / padpp)
-print isolation_db
+op
+let pad_dc_v = v(pad)
+print pad_dc_v
+
+* The ratio is read only when the buffer holds the selected channel.
+if abs(pad_dc_v - 0.8) < 0.01
+  ac lin 1 10meg 10meg
+  let isolation_db = -db(v(pad) / v(sense1))
+  print isolation_db
+  alterparam ccouple=0
+  reset
+  ac lin 1 10meg 10meg
+  let isolation_uncoupled_db = -db(v(pad) / v(sense1))
+  print isolation_uncoupled_db
+else
+  echo "pad at $&pad_dc_v V, not at the selected channel's 0.8 V"
+end
 .endc
 .end

@@ -78,8 +78,9 @@ Cases from the second reading
 |     |          | transmission gate into an unpowered      | of every PMOS device.                    |                                             |
 |     |          | vddio (80 uA).                           |                                          |                                             |
 +-----+----------+------------------------------------------+------------------------------------------+---------------------------------------------+
-| S3  | medium   | No bench shows that the pad protection   | Own rows hbm_pad and hbm_vddio: a 1 kV   | hbm bench at every corner. vddio meets      |
-|     |          | conducts; a clamp with R and C swapped   | human-body-model discharge into the      | 8 V; the pad does not (see                  |
-|     |          | passes every other row.                  | unpowered pad and into vddio, peaks held | signoff/pending). With R and C swapped by   |
-|     |          |                                          | to 8 V.                                  | hand, vddio rises past 7.9 V.               |
+| S3  | medium   | No bench shows that the pad protection   | Own rows hbm_pad and hbm_vddio: a 1 kV   | hbm bench at every corner. Pad and vddio    |
+|     |          | conducts; a clamp with R and C swapped   | human-body-model discharge into the      | meet 8 V with the kit's ESD diodes beside   |
+|     |          | passes every other row.                  | unpowered pad and into vddio, peaks held | the clamps. With the rail clamp's R and C   |
+|     |          |                                          | to 8 V.                                  | swapped by hand, the pad reaches 9.2 V      |
+|     |          |                                          |                                          | (typ) to 13.1 V (fast).                     |
 +-----+----------+------------------------------------------+------------------------------------------+---------------------------------------------+

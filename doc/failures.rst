@@ -58,9 +58,13 @@ Rail clamp partly on during the supply ramp
    giving 6.1 uA and 0.21 V.
 
 Pad above 8 V in a 1 kV discharge
-   The pad reaches 12.6 V at tt. Cause: in the kit's models the PMOS drain junction carries
-   only milliamps forward, so the discharge must flow in the PMOS channel, and 400 um is the
-   width that the pad leakage budget allows. Open, listed in signoff/pending.
+   The hbm bench took the pad to 12.6 V (typ) to 13.6 V (slow). Cause: the sg13_hv junction
+   model turns linear above its imax of about 2.5 mA, so the discharge had to flow in the
+   400 um PMOS channel, whose width the pad leakage budget caps. Fix: the kit's diodevdd_4kv
+   and diodevss_4kv beside the grounded-gate devices, which were halved to 200 um each.
+   ``signoff sim signoff/akamux.toml hbm`` now gives 5.96 V (typ), 6.07 V (slow) and 6.24 V
+   (fast) at the pad, and bench/esd_leak.sp by hand gives 14.8 nA of ESD leakage at ff and
+   125 C, down from 29.5 nA.
 
 Core-supply detector released during the vddio ramp
    clear fell with vddio between 0.6 V and 0.9 V. Cause: the 0.75 uA pull-up could not follow
@@ -93,3 +97,23 @@ Power-up does not converge on some mismatch samples
    (vntol 10 uV, abstol 0.1 nA) cured the nominal runs only. The nodes that float in
    power-down (fold nodes, sink gate line) are the likely cause. Open, listed in
    signoff/pending.
+
+Off-channel isolation below 60 dB
+   The transient isolation bench read 151 dB, an 11 nV swing at the pad against a vntol of
+   10 uV, so it measured the simulator rather than the circuit. The AC bench that replaced it
+   reads 59.5 dB (typ), 60.0 dB (slow) and 58.6 dB (fast) in ``signoff sim
+   signoff/akamux.toml iso`` against the 60 dB stretch goal. Cause: the estimated 2.1 fF
+   between neighbouring input lines (50 um of Metal2 at 1 um spacing) couples the off channel
+   straight into the selected input, which its 10 kOhm source cannot hold. Without that
+   coupling the same runs read 170 dB to 180 dB. With the lines 2 um apart (1.04 fF) the fast
+   run, edited by hand, reads 64.7 dB. Open until the input routing is fixed, as the mux is
+   not drawn.
+
+Rail clamp released during a discharge with a shorter trigger
+   A trigger of about 0.65 us (rppd 250 um instead of 385 um) was simulated to widen the
+   margin of the 10 us ramp, and cut the current at ff, 125 C and wcs passives from 6.1 uA
+   to 2.8 uA. In the hbm deck, edited by hand to run for 1.5 us, the clamp gate then fell
+   0.41 us into a 1 kV discharge while about 6 % of its current still flowed, and vddio rose
+   again to 5.8 V (typ) and 7.2 V (fast), with the pad at 7.9 V. The hbm bench stopped at
+   300 ns and could not see it. Fix: the trigger stays at about 1 us, and the hbm bench runs
+   for 1.5 us. With that trigger the pad and vddio peaks are unchanged by the longer run.
