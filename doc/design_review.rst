@@ -84,3 +84,117 @@ Cases from the second reading
 |     |          |                                          | to 8 V.                                  | swapped by hand, the pad reaches 9.2 V      |
 |     |          |                                          |                                          | (typ) to 13.1 V (fast).                     |
 +-----+----------+------------------------------------------+------------------------------------------+---------------------------------------------+
+
+Review after the first circuit
+------------------------------
+
+The first circuit in transistors and trial runs of the revised core showed the faults below,
+each fixed at its cause. Figures are from ``signoff sim signoff/akamux.toml BENCH`` on the
+schematic netlists at the corners named, run on 2026-12-25.
+
++-----+----------+------------------------------------------+------------------------------------------+---------------------------------------------+
+| ID  | Severity | Failing case                             | Fix                                      | Test and status                             |
++=====+==========+==========================================+==========================================+=============================================+
+| R12 | high     | Sinks of 20 uA against an 18 uA tail     | Sinks at 1.5 times the tail (27 uA, 156  | Own row core_step: 0.36 us to 0.46 us at    |
+|     |          | left the branch starved while slewing    | um x 6 um), no clamps on the fold nodes, | every corner and temperature, both          |
+|     |          | with 2 uA, so the output-branch cascode  | and a direct 0.18 pF Miller capacitor    | directions (signoff sim, schematic). settle |
+|     |          | cut off and the loop fell into a limit   | (cap_cmim 11 um x 11 um) from the pad to | and function rows in CI.                    |
+|     |          | cycle; fold-node diode clamps leaked 0.2 | the output NMOS gate.                    |                                             |
+|     |          | uA hot and slowed the rising step at -40 |                                          |                                             |
+|     |          | C.                                       |                                          |                                             |
++-----+----------+------------------------------------------+------------------------------------------+---------------------------------------------+
+| R13 | high     | The NMOS cascode gate came from a fixed  | The cascode gate comes from a replica of | Own row headroom: 63.7 mV (typ), 61.6 mV    |
+|     |          | weak diode, so the output-branch cascode | the fold cascode over a triode device    | (slow), 52.7 mV (fast), both input levels   |
+|     |          | had -92 mV of vds - vdsat at fast.       | (xcasc over xtrc) whose drop follows the | (signoff sim, schematic).                   |
+|     |          |                                          | sinks' overdrive; the PMOS cascode gate  |                                             |
+|     |          |                                          | from the same arrangement (xcasp over    |                                             |
+|     |          |                                          | xtrp). The window is given below.        |                                             |
++-----+----------+------------------------------------------+------------------------------------------+---------------------------------------------+
+| R14 | high     | 154 of 180 offset runs stopped with a    | Every fold node, the tail, the mirror    | offset rows, 30 samples at every corner and |
+|     |          | timestep too small at the bias switch-   | gate, the sink diode, both cascode gates | temperature; offset_drift row on the        |
+|     |          | on.                                      | and the class-AB gates are driven in     | nominal circuit. Figures in README.md.      |
+|     |          |                                          | power-down. The bench's reference sink   |                                             |
+|     |          |                                          | has a 0.1 V compliance knee. The trim    |                                             |
+|     |          |                                          | unit is one 0.3 um x 62.5 um device      |                                             |
+|     |          |                                          | instead of five in series, whose 256     |                                             |
+|     |          |                                          | inner nodes stopped the enable           |                                             |
+|     |          |                                          | transient. The offset bench takes at     |                                             |
+|     |          |                                          | most 20 ns steps.                        |                                             |
++-----+----------+------------------------------------------+------------------------------------------+---------------------------------------------+
+| R15 | medium   | The Icarus shim stopped mixed runs with  | See doc/cosim.rst.                       | settle and scan run twice at every corner;  |
+|     |          | a time reversal.                         |                                          | doc/cosim.rst.                              |
++-----+----------+------------------------------------------+------------------------------------------+---------------------------------------------+
+| R16 | medium   | The transient isolation figure (151 dB)  | AC run from an off sense point to the    | iso stretch row: 59.5 dB (typ), 60.0 dB     |
+|     |          | was numerical.                           | pad at 10 MHz with the select lines at   | (slow), 58.6 dB (fast) with the estimate    |
+|     |          |                                          | the shifters' output levels and an       | (signoff sim, schematic); the line coupling |
+|     |          |                                          | estimated 2.1 fF between neighbouring    | sets the figure.                            |
+|     |          |                                          | input lines.                             |                                             |
++-----+----------+------------------------------------------+------------------------------------------+---------------------------------------------+
+| R17 | medium   | The sg13_hv junction model cannot carry  | The kit's diodevdd_4kv and diodevss_4kv  | hbm_pad: 5.96 V to 6.24 V; pad_leakage      |
+|     |          | a 0.67 A discharge, so the pad reached   | beside the grounded-gate clamps, which   | within 27 nA at 125 C and 3.6 V (signoff    |
+|     |          | 12.6 V to 13.6 V.                        | are halved to 200 um for leakage.        | sim, schematic).                            |
++-----+----------+------------------------------------------+------------------------------------------+---------------------------------------------+
+| R18 | high     | A tracking bias alone left the output-   | Sinks at gm/ID 9 at ff and 125 C (vdsat  | headroom row as R13; window below.          |
+|     |          | branch cascode about 0.08 V at fast and  | 0.20 V there), cascodes at gm/ID 20      |                                             |
+|     |          | 125 C with sinks at gm/ID 5.             | (NMOS) and 16 (PMOS), output NMOS at     |                                             |
+|     |          |                                          | gm/ID 17.5 at ff and 125 C with L 0.6    |                                             |
+|     |          |                                          | um.                                      |                                             |
++-----+----------+------------------------------------------+------------------------------------------+---------------------------------------------+
+| R19 | medium   | ready rose 2 us after enable, before the | ready 4 us after enable and 2 us after a | rtl/ctrl_tb.sv checks both counts; scan     |
+|     |          | first channel had settled.               | channel change.                          | reads at the rising edge of ready.          |
++-----+----------+------------------------------------------+------------------------------------------+---------------------------------------------+
+| R20 | low      | A -10 dB open-loop supply path passed a  | The psrr bench prints the open-loop path | psrr 51.7 dB to 52.0 dB, supply_path_db     |
+|     |          | 39 dB design.                            | from vddio to the pad at 100 kHz         | -17.3 dB to -23.4 dB at every corner and    |
+|     |          |                                          | (supply_path_db).                        | temperature (signoff sim, schematic).       |
++-----+----------+------------------------------------------+------------------------------------------+---------------------------------------------+
+| R21 | low      | LSB at most 0.25 mV and range at least   | LSB at most 0.28 mV and range at least   | make trim-sweep, doc/trim_sweep.rst.        |
+|     |          | 7.5 mV left a 3 % window.                | 7.5 mV at 27 C for each process.         |                                             |
++-----+----------+------------------------------------------+------------------------------------------+---------------------------------------------+
+| R22 | high     | With the pair's well on its common       | Pair in the vddio well; the direct       | core_step as R12; phase_margin 64.2 deg to  |
+|     |          | source the rising step overshot to 2.07  | Miller capacitor of R12. The well adds a | 72.8 deg (signoff sim, schematic); psrr as  |
+|     |          | V at typ and -40 C; at ss and -40 C the  | gate-to-well path into the 10 kOhm-      | R20.                                        |
+|     |          | Miller current still overloaded fold2.   | driven input that cost 24 dB of supply   |                                             |
+|     |          |                                          | rejection at 100 kHz with the 4 um pair, |                                             |
+|     |          |                                          | so the pair moved to L 3 um (110.8 um,   |                                             |
+|     |          |                                          | 332 um2).                                |                                             |
++-----+----------+------------------------------------------+------------------------------------------+---------------------------------------------+
+
+Bias window
+-----------
+
+The fold nodes sit on the sinks, under the output-branch cascodes whose drain is the output
+NMOS gate; the PMOS mirror sources sit under their cascodes, whose drain is the output PMOS
+gate. Operating points of the core in unity gain (schematic, pad at 0.2 V and 1.4 V) give the
+window at the two extremes and at the fast corner with vddio at 3.0 V.
+
++----------------------------------------+-----------------+-----------------+-----------------+
+| Quantity (V)                           | ff, 125 C, 3.6  | ff, 125 C, 3.0  | ss, -40 C, 3.0  |
++========================================+=================+=================+=================+
+| output NMOS gate (cascode drain)       | 0.486 to 0.498  | 0.484 to 0.496  | 0.724 to 0.738  |
++----------------------------------------+-----------------+-----------------+-----------------+
+| sink vdsat                             | 0.203           | 0.203           | 0.153           |
++----------------------------------------+-----------------+-----------------+-----------------+
+| fold node                              | 0.273           | 0.273           | 0.215           |
++----------------------------------------+-----------------+-----------------+-----------------+
+| sink margin                            | 0.070           | 0.070           | 0.062           |
++----------------------------------------+-----------------+-----------------+-----------------+
+| NMOS cascode vdsat                     | 0.151           | 0.151           | 0.098           |
++----------------------------------------+-----------------+-----------------+-----------------+
+| NMOS cascode margin                    | 0.062 to 0.074  | 0.060 to 0.072  | 0.411 to 0.425  |
++----------------------------------------+-----------------+-----------------+-----------------+
+| output NMOS vdsat (pad at 0.2 V)       | 0.147           | 0.146           | 0.092           |
++----------------------------------------+-----------------+-----------------+-----------------+
+| output PMOS gate below vddio           | 0.618 to 0.633  | 0.614 to 0.629  | 0.878 to 0.892  |
++----------------------------------------+-----------------+-----------------+-----------------+
+| mirror source drop (vddio - top2)      | 0.388           | 0.386           | 0.294           |
++----------------------------------------+-----------------+-----------------+-----------------+
+| mirror source vdsat                    | 0.316           | 0.316           | 0.232           |
++----------------------------------------+-----------------+-----------------+-----------------+
+| PMOS cascode vdsat                     | 0.157           | 0.157           | 0.101           |
++----------------------------------------+-----------------+-----------------+-----------------+
+| PMOS cascode margin                    | 0.073 to 0.088  | 0.071 to 0.086  | 0.483 to 0.497  |
++----------------------------------------+-----------------+-----------------+-----------------+
+
+The fold nodes sit 62 mV to 77 mV above the sinks' vdsat over the corners, a little above the
+50 mV to 60 mV aimed at, because the triode device tracks the overdrive and not the vdsat
+itself. The output NMOS at a 0.2 V pad is the tightest device at fast and 125 C (53 mV).

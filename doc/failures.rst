@@ -32,24 +32,30 @@ Mirror sources with 25 mV of headroom
    from 5.5 um to 3.6 um, which lowers vcp and gives 111 mV.
 
 Output branch in triode at ff and 125 C
-   The headroom bench shows the output-branch NMOS cascode at -91 mV and the PMOS cascode at
+   The headroom bench showed the output-branch NMOS cascode at -91 mV and the PMOS cascode at
    -61 mV below saturation at fast, and the output NMOS at 26 mV with the pad at 0.2 V. Cause:
    the output NMOS gate voltage, which is the cascode's drain, falls to about 0.55 V hot and
-   fast, while the sinks keep their vdsat. Open, listed in signoff/pending.
+   fast, while a fixed diode kept the fold nodes where they were and the sinks at gm/ID 5 grew
+   to 0.37 V of vdsat. Fix: both cascode gates come from a cascode replica over a triode
+   device, which follows the overdrive of the sinks and of the mirror sources; sinks at gm/ID 9
+   at ff and 125 C, cascodes at gm/ID 20 (NMOS) and 16 (PMOS); output NMOS at gm/ID 17.5 there
+   with L 0.6 um. The first tracking bias, with gm/ID 12 cascodes and output devices, left the
+   sinks 15 mV to 23 mV below saturation and the PMOS cascode at -57 mV at fast; widening the
+   triode devices and the cascodes in three steps gave 52.7 mV at fast, 61.6 mV at slow and
+   63.7 mV at typ (headroom bench, signoff sim).
 
 Limit cycle when enabled at 0.8 V
    With the selected input at 0.8 V, enabling the macro let the pad overshoot to 2.9 V, and
-   the buffer then swung between about 0.3 V and 1.1 V with a period near 2 us. The same cycle
-   started on channel changes from 0.2 V to 1.0 V and 1.25 V in the scan, and it raised the
-   supply current to 0.44 mA. Cause: the pad slewed faster than the fold branch could carry
-   the Miller current, so fold2 followed the pad through Cc, the output-branch NMOS cascode cut
-   off and the loop opened. Fix: an NMOS diode from each fold node to vss, which holds the
-   fold nodes below about 0.7 V. Three other fixes were simulated on the core at typ: a
-   smaller Cc ended the cycle but left 16 degrees of phase margin at fast; 30 uA sinks ended
-   it but moved the offset by 1 mV between 27 C and 125 C; anti-parallel diodes between the
-   two fold nodes ended it after power-up but not after a step to 1.25 V. The diodes carry up
-   to 0.2 uA at ff and 125 C and move the offset there by about 1 mV, and the rising step to
-   1.4 V now settles in 5.8 us at typ and -40 C. Both are open, listed in signoff/pending.
+   the buffer then swung between about 0.3 V and 1.1 V with a period near 2 us, raising the
+   supply current to 0.44 mA. Cause: with 20 uA sinks against an 18 uA tail the branch that
+   takes the whole tail kept 2 uA, so fold2 followed the pad through Cc while slewing, the
+   output-branch cascode cut off and the loop opened. Diode clamps on the fold nodes ended the
+   cycle but leaked 0.2 uA at ff and 125 C and left the rising step at -40 C settling in
+   5.8 us. Fix: sinks at 27 uA (1.5 times the tail), no clamps, the pair in the vddio well and
+   a direct 0.18 pF Miller capacitor from the pad to the output NMOS gate, which bounds the
+   output slew. The core alone in unity gain now settles a 1.2 V step with 5 ns edges in
+   0.36 us to 0.46 us at every corner and temperature, with at most 13 mV of overshoot at fast
+   and -40 C (core_step bench, signoff sim).
 
 Rail clamp partly on during the supply ramp
    At ff and 125 C with wcs passives the clamp drew 455 uA during a 10 us ramp, with its gate
@@ -92,11 +98,17 @@ Mixed runs stopped at the logic's first output edge
    an occasional run (settle at typ and 27 C, scan at slow in one run).
 
 Power-up does not converge on some mismatch samples
-   At the bias switch-on the transient stops with a timestep too small at the reference node
-   on most offset samples. A weaker line switch (xline, 1 um x 2 um) and wider tolerances
-   (vntol 10 uV, abstol 0.1 nA) cured the nominal runs only. The nodes that float in
-   power-down (fold nodes, sink gate line) are the likely cause. Open, listed in
-   signoff/pending.
+   At the bias switch-on the transient stopped with a timestep too small on 154 of 180 offset
+   samples. Three attempts were recorded. First, every node that floated in power-down (fold
+   nodes, tail, mirror gate, sink diode, both cascode gates, class-AB gates) got a pull to its
+   off rail and the bench's reference sink a 0.1 V compliance knee; the runs still stopped at
+   the enable edge on four of four slow samples. Second, the runs were started from an
+   operating point with vddio up; that operating point does not converge on five of six
+   samples. Third, the enable transient was traced to the trim DAC: each unit was five
+   0.3 um x 12.5 um devices in series, whose 256 inner nodes of a few fF moved at 15 V/us as the
+   gate line fell. Fix: each unit is one 0.3 um x 62.5 um device, and the offset bench takes
+   steps of at most 20 ns; a transient that still stops (seen once at the kit's ESD diode) is
+   repeated with 12 ns and then 7 ns steps, and a run that stops at all three fails.
 
 Off-channel isolation below 60 dB
    The transient isolation bench read 151 dB, an 11 nV swing at the pad against a vntol of
@@ -117,3 +129,15 @@ Rail clamp released during a discharge with a shorter trigger
    again to 5.8 V (typ) and 7.2 V (fast), with the pad at 7.9 V. The hbm bench stopped at
    300 ns and could not see it. Fix: the trigger stays at about 1 us, and the hbm bench runs
    for 1.5 us. With that trigger the pad and vddio peaks are unchanged by the longer run.
+
+Supply rejection lost to the pair's well
+   With the pair moved into the vddio well, supply rejection fell from 71 dB to 47 dB at
+   100 kHz at typ. Cause: the gate-to-well capacitance of the 150 um x 4 um pair couples
+   vddio into the non-inverting input, which is driven through 10 kOhm; with a 1 Ohm source the
+   figure returned to 71 dB. Fix: the pair at L 3 um (110.8 um, 332 um2, inside the matching
+   budget), giving 51.7 dB to 52.0 dB at every corner and temperature (psrr bench, signoff sim).
+
+GBW below 3 MHz at slow and 125 C
+   With the repaired core the loop crossed at 2.91 MHz at slow and 125 C. Fix: Cc from
+   52 um x 52 um to 50 um x 50 um, giving 3.12 MHz there; the phase margin is 64.2 deg at fast
+   and -40 C (loop bench, signoff sim).

@@ -24,12 +24,15 @@ SEARCH_TEMP = 27
 SEARCH_VDD = 3.3
 SEARCH_VDD_CORE = 1.2
 RAMP_US = 3
-START_US = 10
-STEP_US = 3
-SEGMENT_US = 4
+START_US = 8
+STEP_US = 2
+SEGMENT_US = 3
 EDGE_US = 1
 AVERAGE_US = 0.5
-MAX_STEP = "100n"
+# ngspice stops with a timestep too small at a few points of some samples (the enable edge,
+# a code change, the ESD diodes); a stopped transient is repeated with a smaller maximum step,
+# and a run that stops at every one of these fails
+MAX_STEPS = ("20n", "12n", "7n")
 SUPPLIES = [f"vvddio vddio 0 pwl(0 0 {RAMP_US}u {{vdd}})",
             f"vvddcore vdd_core 0 pwl(0 0 0.5u 0 {RAMP_US + 0.5}u {{vdd_core}})"]
 SELECT = f"pwl(0 0 {RAMP_US + 1}u 0 {RAMP_US + 1.1}u {{vdd_core}})"
@@ -167,7 +170,7 @@ class Spice:
         self.process.wait()
 
 
-def trim_search(env, workdir):
+def trim_search(env, workdir, max_step):
     lines = ["offset trim search at 27 C and 3.3 V"]
     lines += header(env["SIGNOFF_HEADER"], SEARCH_TEMP, SEARCH_VDD, SEARCH_VDD_CORE)
     lines += [f".include {env['SIGNOFF_NETLIST']}", OPTIONS, ""]
@@ -195,7 +198,7 @@ def trim_search(env, workdir):
             if stops:
                 spice.command("resume")
             else:
-                spice.command(f"tran 20n {START_US + (2 * BITS + 2) * STEP_US}u 0 {MAX_STEP}")
+                spice.command(f"tran 20n {START_US + (2 * BITS + 2) * STEP_US}u 0 {max_step}")
             stops.append(end)
             name = f"step{len(stops)}"
             spice.command("let deviation = v(pad) - v(sense0)")
@@ -224,7 +227,7 @@ def schedule(codes):
     return segments, start
 
 
-def measurement(env, workdir, codes, temp=None, name="measure"):
+def measurement(env, workdir, codes, max_step, temp=None, name="measure"):
     segments, stop = schedule(codes)
     lines = ["offset at the run's supply"]
     lines += header(env["SIGNOFF_HEADER"], temp)
@@ -245,7 +248,7 @@ def measurement(env, workdir, codes, temp=None, name="measure"):
     lines += macro(trim, SUPPLIES, pwl(sense), SELECT)
 
     lines += ["", ".control", "save v(pad) v(sense0)",
-              f"tran 20n {stop}u 0 {MAX_STEP}", "let deviation = v(pad) - v(sense0)"]
+              f"tran 20n {stop}u 0 {max_step}", "let deviation = v(pad) - v(sense0)"]
     for index, (code, level, start) in enumerate(segments):
         end = start + SEGMENT_US - EDGE_US
         lines.append(f"meas tran seg{index} avg deviation from={end - AVERAGE_US}u to={end}u")
@@ -264,6 +267,16 @@ def measurement(env, workdir, codes, temp=None, name="measure"):
             for index, (code, level, _) in enumerate(segments)}
 
 
+def retried(step, *args, **keywords):
+    for attempt, max_step in enumerate(MAX_STEPS, 1):
+        try:
+            return step(*args, max_step, **keywords)
+        except BenchError as error:
+            print(f"offset bench: {step.__name__} with steps up to {max_step}: {error}", file=sys.stderr)
+            if attempt == len(MAX_STEPS):
+                raise
+
+
 def main():
     # --drift: the trimmed offset at the run's temperature against the same at 27 C
     drift = sys.argv[1:] == ["--drift"]
@@ -274,15 +287,15 @@ def main():
         env = environment()
         workdir = Path(env["SIGNOFF_DIR"])
         workdir.mkdir(parents=True, exist_ok=True)
-        code, readings = trim_search(env, workdir)
+        code, readings = retried(trim_search, env, workdir)
         for trial, value in sorted(readings.items()):
             print(f"search_code_{trial}_mv = {value:.4f}")
         print(f"trim_code = {code}")
         if drift:
-            hot_or_cold = measurement(env, workdir, (code,))
-            reference = measurement(env, workdir, (code,), SEARCH_TEMP, "reference")
+            hot_or_cold = retried(measurement, env, workdir, (code,))
+            reference = retried(measurement, env, workdir, (code,), temp=SEARCH_TEMP, name="reference")
         else:
-            figures = measurement(env, workdir, (MID_CODE, code))
+            figures = retried(measurement, env, workdir, (MID_CODE, code))
     except (BenchError, TrimError, OSError) as error:
         print(f"offset bench: {error}", file=sys.stderr)
         return 1

@@ -44,7 +44,7 @@ def deck(process, seed):
              f".lib cornerMOShv.lib {library}", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ",
              f".option seed={seed}" if seed else "", ".temp 27", ".options method=gear reltol=1e-4",
              *(f".include {ROOT / 'netlist' / name}.spice" for name in ("core", "ota", "outstage", "bias", "trimdac")),
-             "vsupply vddio 0 3.3", "iref iref 0 10u", "vpd pd 0 0", "vpdb pdb 0 3.3",
+             "vsupply vddio 0 3.3", "biref iref 0 i = 10u * tanh(v(iref) / 0.1)", "vpd pd 0 0", "vpdb pdb 0 3.3",
              "vsense sense 0 0.8", "rsense sense inp 10k",
              "xcore inp pad pad vbp vcp vbn vcn pd pdb t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 vddio 0 core",
              "xbias iref vbp vcp vbn vcn pd pdb vddio 0 bias", "cload pad 0 20p"]
