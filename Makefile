@@ -59,3 +59,8 @@ blocks: build/spice/.spiceinit
 	  (cd bench && ngspice -b $$deck.sp) > build/blocks/$$deck.log 2>&1 || exit 1; \
 	  grep -E '^[a-z_0-9]+ *= *[-+0-9.]' build/blocks/$$deck.log; \
 	done
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+.PHONY: crossings
+crossings: venv spiceinit ctrl-vvp
+	signoff sim bench/crossings.toml headroom loop core_step iso startup --out build/crossings
