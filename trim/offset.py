@@ -84,7 +84,8 @@ def bits(code):
 
 
 def macro(trim_sources, supply_sources, sense0, select):
-    lines = [f".include {ROOT / 'netlist' / 'akamux.spice'}", f".include {ROOT / 'netlist' / 'core.spice'}", ""]
+    # core is a listed cell, so $SIGNOFF_NETLIST carries it with the other leaf blocks
+    lines = [f".include {ROOT / 'netlist' / 'akamux.spice'}", ""]
     lines += supply_sources
     lines += ["* reference current, sunk by the bench over an estimated 1 pF of wiring",
               f"iiref iref 0 pwl(0 0 {RAMP_US}u 10u)", "ciref iref 0 1p", ""]
