@@ -1,4 +1,5 @@
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
 BOOT_PYTHON ?= python3
 VENV ?= build/venv
 PYTHON ?= $(VENV)/bin/python
@@ -6,7 +7,7 @@ MODELS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice
 JOBS ?= 8
 
-export PDK_ROOT
+export PDK_ROOT PYTHON_EXE
 export SPICE_USERINIT_DIR := $(CURDIR)/build/spice
 
 .PHONY: all scan test venv spiceinit
@@ -16,10 +17,12 @@ all: scan
 scan: venv spiceinit ctrl-vvp
 	signoff sim signoff/akamux.toml scan --corner typ
 
-test: venv spiceinit ctrl-vvp
+test: venv spiceinit ctrl-vvp layout
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) size-check
+	$(MAKE) rules
 	signoff run signoff/akamux.toml
+	signoff run signoff/core.toml
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -59,3 +62,18 @@ blocks: build/spice/.spiceinit
 	  (cd bench && ngspice -b $$deck.sp) > build/blocks/$$deck.log 2>&1 || exit 1; \
 	  grep -E '^[a-z_0-9]+ *= *[-+0-9.]' build/blocks/$$deck.log; \
 	done
+
+# drawn core: the kit's PCells through KLayout's Python, placed and wired by gdstk
+LAYOUT_SOURCES = layout/core.py layout/pcell.py netlist/core.spice netlist/ota.spice \
+  netlist/outstage.spice netlist/trimdac.spice
+.PHONY: layout rules layout-plot
+layout: build/layout/core.gds
+build/layout/core.gds: $(VENV)/.done $(LAYOUT_SOURCES)
+	$(PYTHON) layout/core.py --out $@
+
+# the project's own measure of LU.b and the wide-line spacing rules
+rules: build/layout/core.gds
+	$(PYTHON) layout/rules.py build/layout/core.gds
+
+layout-plot: build/layout/core.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/core.gds doc/core_layout.png
