@@ -381,10 +381,12 @@ def column_nets_of(device, count):
 
 # rows of single devices
 
-def device_row(drawing, pcells, devices, x, y, tie=True):
+def device_row(drawing, pcells, devices, x, y):
     """Devices side by side, gates strapped on top, their nets on tracks; returns the block."""
     kind = devices[0].kind
     bulk = devices[0].bulk
+    if any(device.bulk != bulk for device in devices) or kind == "n" and bulk != "vss":
+        raise SystemExit(f"core.py: a row of {' '.join(device.name for device in devices)} needs one well or the substrate")
     tracks = []
     placed = []
     sd_nets = []
@@ -398,7 +400,7 @@ def device_row(drawing, pcells, devices, x, y, tie=True):
     trial = sd_tracks(sd_nets, 0.0, smallest)
     lowest = min(trial.values())
     tie_top = y + 1.0
-    active_bottom = tie_top + max(0.8, 0.6 - lowest + 0.145 + 0.3) if tie else y + max(0.0, -lowest + 0.3)
+    active_bottom = tie_top + max(0.8, 0.6 - lowest + 0.145 + 0.3)
 
     cursor = x
     for device, pcell in zip(devices, pcell_list):
@@ -432,9 +434,7 @@ def device_row(drawing, pcells, devices, x, y, tie=True):
     for net, height in gate_heights.items():
         tracks.append(Track(net, height, x - 0.1))
 
-    ties = []
-    if tie:
-        ties.append(tie_strip(drawing, pcells, kind, x, right, tie_top, bulk if kind == "p" else "vss", tracks))
+    ties = [tie_strip(drawing, pcells, kind, x, right, tie_top, bulk, tracks)]
     box = [x - 0.2, y, right + 0.2, max(gate_heights.values()) + 0.3]
     block = Block(kind, bulk if kind == "p" else "", box, tracks, ties)
     implants(drawing, block, placed)
@@ -528,8 +528,7 @@ def matched(drawing, pcells, first, second, x, y):
     ties.append(tie_strip(drawing, pcells, kind, x, right, upper_tie, bulk if kind == "p" else "vss", tracks))
     box = [x - 0.2, y, right + 0.2, upper_tie + 0.2]
     block = Block(kind, bulk if kind == "p" else "", box, tracks, ties)
-    every = placed_rows + []
-    implants(drawing, block, every + [Placed(dummy, x - dummy.active[0], placed_rows[0].active[1] - dummy.active[1]),
+    implants(drawing, block, placed_rows + [Placed(dummy, x - dummy.active[0], placed_rows[0].active[1] - dummy.active[1]),
                                        Placed(dummy, right - dummy_width - dummy.active[0], top_row[1] - dummy.active[1])])
     return block
 
@@ -702,41 +701,28 @@ def stack(builders, x, y):
 
 @dataclass
 class Channel:
-    x: float
+    end: float
     trunks: dict = field(default_factory=dict)
 
 
-def route(drawing, columns, ports):
-    """Trunks in each column's channel, the tracks out to them, and Metal4 between channels of one net."""
-    channels = []
-    spans = defaultdict(list)
-    for blocks in columns:
-        if not blocks:
-            continue
-        start = max(block.box[2] for block in blocks) + 1.5
-        if channels:
-            start = max(start, channels[-1].x)
-        channel = Channel(start)
-        nets = []
-        for block in blocks:
-            for track in block.tracks:
-                if track.net not in nets:
-                    nets.append(track.net)
-        cursor = start
-        for net in sorted(nets, key=lambda n: (n not in SUPPLIES, n)):
-            width = SUPPLY_TRUNK if net in SUPPLIES else TRUNK
-            channel.trunks[net] = (cursor + width / 2, width)
-            cursor += width + TRUNK_SPACE
-        channel.x = cursor + 2.0
-        channels.append(channel)
-        for block in blocks:
-            for track in block.tracks:
-                centre, width = channel.trunks[track.net]
-                drawing.rect(METAL2, track.x, track.y - track.height / 2, centre + width / 2, track.y + track.height / 2)
-                for offset in via_offsets(width, track.height):
-                    drawing.via(VIA2, centre + offset[0], track.y + offset[1])
-                spans[(len(channels) - 1, track.net)].append(track.y)
-    return channels, spans
+def channel(drawing, blocks, index, spans):
+    """Trunks right of a column of blocks, one for each net, and every track of the column out to its trunk."""
+    cursor = max(block.box[2] for block in blocks) + 1.5
+    found = Channel(cursor)
+    nets = sorted({track.net for block in blocks for track in block.tracks}, key=lambda net: (net not in SUPPLIES, net))
+    for net in nets:
+        width = SUPPLY_TRUNK if net in SUPPLIES else TRUNK
+        found.trunks[net] = (cursor + width / 2, width)
+        cursor += width + TRUNK_SPACE
+    found.end = cursor + 2.0
+    for block in blocks:
+        for track in block.tracks:
+            centre, width = found.trunks[track.net]
+            drawing.rect(METAL2, track.x, track.y - track.height / 2, centre + width / 2, track.y + track.height / 2)
+            for offset in via_offsets(width, track.height):
+                drawing.via(VIA2, centre + offset[0], track.y + offset[1])
+            spans[(index, track.net)].append(track.y)
+    return found
 
 
 def via_offsets(width, height):
@@ -828,18 +814,13 @@ def build(pcells):
     ncas = take("xncas1", "xncas2")
     pcas = take("xpcas1", "xpcas2")
 
-    # trim switches, one row for each source net
-    switches = defaultdict(list)
-    for device in devices:
-        if device.name.startswith("xtrim.") and device.kind in "pn":
-            switches[device.source].append(device)
-            used.add(device.name)
+    # the tail and the trim switches share the row above the trim array
+    switches = sorted((device for device in devices if device.name.startswith("xtrim.") and device.kind in "pn"),
+                      key=lambda device: (device.source, device.name))
+    used.update(device.name for device in switches)
     stack_unit = unit_stack(circuits)
-
-    column_a = [("p", "vddio", lambda x, y, row=row: device_row(drawing, pcells, row, x, y))
-                for _, row in sorted(switches.items())]
-    column_a.append(("p", "vddio", lambda x, y: dac_array(drawing, pcells, units, stack_unit, x, y)))
-    column_a.append(("p", tail.bulk, lambda x, y: device_row(drawing, pcells, [tail], x, y)))
+    column_a = [("p", "vddio", lambda x, y: dac_array(drawing, pcells, units, stack_unit, x, y)),
+                ("p", tail.bulk, lambda x, y: device_row(drawing, pcells, [tail, *switches], x, y))]
 
     column_b = [
         ("n", "", lambda x, y: matched(drawing, pcells, sink1, sink2, x, y)),
@@ -849,42 +830,35 @@ def build(pcells):
         ("p", src1.bulk, lambda x, y: matched(drawing, pcells, src1, src2, x, y)),
     ]
 
-    rest = [device for device in devices if device.name not in used and device.kind in "pn"]
+    # the other devices one to a row, nmos and pmos in columns of their own, pmos grouped by well
+    rest = sorted((device for device in devices if device.name not in used and device.kind in "pn"),
+                  key=lambda device: (device.bulk != "vddio", device.bulk, device.name))
     caps = [device for device in devices if device.kind == "cap"]
-    rest.sort(key=lambda d: (d.kind == "p", d.kind == "p" and d.bulk != "vddio", d.bulk, d.name))
-    column_c = [(device.kind, device.bulk if device.kind == "p" else "",
-                 lambda x, y, device=device: device_row(drawing, pcells, [device], x, y)) for device in rest]
+    column_n = [("n", "", lambda x, y, device=device: device_row(drawing, pcells, [device], x, y))
+                for device in rest if device.kind == "n"]
+    column_p = [("p", device.bulk, lambda x, y, device=device: device_row(drawing, pcells, [device], x, y))
+                for device in rest if device.kind == "p"]
 
-    blocks_a = stack(column_a, 0.0, 0.0)
-    channels, spans = route(drawing, [blocks_a], ports)
-    blocks_b = stack(column_b, channels[-1].x, 0.0)
-    more, more_spans = route_next(drawing, channels, [blocks_b])
-    spans.update(more_spans)
-    blocks_c = stack(column_c, channels[-1].x, 0.0)
-    more, more_spans = route_next(drawing, channels, [blocks_c])
-    spans.update(more_spans)
+    channels, spans, every, x = [], defaultdict(list), [], 0.0
+    for column in (column_a, column_b, column_n, column_p):
+        blocks = stack(column, x, 0.0)
+        channels.append(channel(drawing, blocks, len(channels), spans))
+        every += blocks
+        x = channels[-1].end
 
-    cap_blocks, cursor = [], 0.0
+    leads, cursor = [], 0.0
     for device in caps:
-        block = capacitor(drawing, pcells, device, channels[-1].x + 2.0, cursor)
-        cap_blocks.append(block)
+        block = capacitor(drawing, pcells, device, x, cursor)
+        leads.append(block)
         cursor = block.box[3] + 4.0
-    finish(drawing, channels, spans, cap_blocks, ports)
+    finish(drawing, channels, spans, leads, ports)
 
-    every = blocks_a + blocks_b + blocks_c
     x0 = min(block.box[0] for block in every) - 2.0
     y0 = min(block.box[1] for block in every) - 2.0
     x1 = max(block.box[2] for block in every) + 2.0
     y1 = max(block.box[3] for block in every) + 2.0
     drawing.rect(THICKOX, x0, y0, x1, y1)
     return drawing
-
-
-def route_next(drawing, channels, columns):
-    new, spans = route(drawing, columns, None)
-    offset = len(channels)
-    channels.extend(new)
-    return new, {(index + offset, net): heights for (index, net), heights in spans.items()}
 
 
 def main():
