@@ -1,17 +1,10 @@
-"""Draws the buffer core (ota, outstage, trimdac) as one flat cell, core, into build/layout/core.gds.
-
-Device sizes are read from the netlists on every run. Placement and wiring are written for
-this core: devices sit in rows stacked into columns, every row brings its nets out on Metal2
-tracks to vertical Metal3 trunks in a channel right of its column, and Metal4 joins the
-trunks of one net in different channels.
-"""
+"""Draws the buffer core (ota, outstage, trimdac) as one flat cell, core, with sizes read from the netlists."""
 
 import argparse
 import hashlib
 import os
 import re
 import subprocess
-import sys
 from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -41,7 +34,7 @@ METAL5 = (67, 0)
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 LABEL_TYPE = 25
-DROPPED = {(40, 0), (63, 0), (51, 0)}
+PIN_MARK = (40, 0)
 
 GRID = 0.005
 VIA = 0.19
@@ -200,8 +193,9 @@ class PCells:
             os.replace(partial, path)
         library = gdstk.read_gds(str(path))
         cell = library.top_level()[0]
+        # pin shapes and texts stay out, since only the top cell's labels may name nets
         kept = [polygon for polygon in cell.polygons
-                if (polygon.layer, polygon.datatype) not in DROPPED and polygon.datatype != 2]
+                if (polygon.layer, polygon.datatype) != PIN_MARK and polygon.datatype != 2]
         clean = gdstk.Cell(key)
         clean.add(*kept)
         self.loaded[key] = PCell(clean, *self.geometry(kept))
@@ -213,7 +207,7 @@ class PCells:
             return [tuple(map(tuple, polygon.bounding_box())) for polygon in polygons
                     if (polygon.layer, polygon.datatype) == layer]
 
-        active = boxes(ACTIV) or boxes(METAL5)
+        active = boxes(ACTIV) or [tuple(map(tuple, polygon.bounding_box())) for polygon in polygons]
         x0 = min(box[0][0] for box in active)
         y0 = min(box[0][1] for box in active)
         x1 = max(box[1][0] for box in active)

@@ -1,7 +1,4 @@
-"""Measures two of the kit's rules on a GDS file: latch-up tie distance (LU.b) and wide-line spacing.
-
-Exit status: 0 when both rules hold, 1 on a violation, 2 when the GDS or a layer cannot be read.
-"""
+"""Measures two of the kit's rules on a GDS file: latch-up tie distance (LU.b) and wide-line spacing."""
 
 import argparse
 import math
@@ -22,8 +19,7 @@ SAMPLE_STEP = 0.25
 SPACING = [
     ("Metal1", 0.3, 1.0, 0.22, "M1.e"),
     ("Metal1", 10.0, 10.0, 0.6, "M1.f"),
-    *[(f"Metal{n}", 0.39, 1.0, 0.24, f"M{n}.e") for n in range(2, 6)],
-    *[(f"Metal{n}", 10.0, 10.0, 0.6, f"M{n}.f") for n in range(2, 6)],
+    *[rule for n in range(2, 6) for rule in ((f"Metal{n}", 0.39, 1.0, 0.24, f"M{n}.e"), (f"Metal{n}", 10.0, 10.0, 0.6, f"M{n}.f"))],
     ("TopMetal2", 5.0, 50.0, 5.0, "TM2.bR"),
 ]
 LATCHUP_LAYERS = ("Activ", "pSD", "NWell")
@@ -185,7 +181,8 @@ def spacing(shapes, layer, width, run, space, name, bucket=10.0):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description=__doc__, epilog="exit status: 0 when both rules hold, 1 on a violation, "
+                                     "2 when the GDS or a layer cannot be read")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to measure (default: the only top cell)")
     parser.add_argument("--layers", default=str(KIT_LAYERS), help="KLayout layer properties file of the kit")

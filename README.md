@@ -22,7 +22,7 @@ main figure is an offset of at most 2 mV after a production trim at 27 C and 3.3
 
 ## Results
 
-The figures below come from the schematic (no layout is drawn yet), from the CI run of
+The figures below come from the schematic, before the core was drawn, from the CI run of
 `signoff run signoff/akamux.toml` on 2026-12-25 (verdict SIGNOFF OPEN). Rows marked pending
 are listed with their reasons in signoff/pending. That CI run took 1579 s (26 minutes) of
 wall time on 8 cores, most of it in the offset row.
@@ -54,9 +54,10 @@ are not built yet, so their rows are pending.
 logic, then runs the whole-circuit channel scan at typical and prints the pad voltage of
 each channel (`pad_v_0` to `pad_v_7`).
 
-`make test` runs the unit tests, extracts the gm/ID tables and checks every netlist against
-the sizes derived from them, then runs `signoff run signoff/akamux.toml`. CI calls it from
-`.ci/run`.
+`make test` draws the core layout, runs the unit tests, extracts the gm/ID tables and checks
+every netlist against the sizes derived from them, measures the layout with the project's own
+rule script, then runs `signoff run signoff/akamux.toml` and `signoff run signoff/core.toml`.
+CI calls it from `.ci/run`.
 
 `signoff` is a required tool: it runs the benches at every corner and judges each figure
 against signoff/akamux.limits.toml. Only a run whose last line is `SIGNOFF PASS` is signed
@@ -64,9 +65,11 @@ off. Rows not yet met, and parts not yet built, are listed in signoff/pending.
 
 Other targets: `make gmid` (curve families into build/gmid), `make size-check`,
 `make trim-sweep` (code sweep of the trim DAC into doc/trim_sweep.rst), `make ctrl-tb`,
-`make ctrl-cosim` and `make blocks` (block decks with their own corner lines).
+`make ctrl-cosim`, `make blocks` (block decks with their own corner lines), `make layout`
+(build/layout/core.gds), `make rules` and `make layout-plot` (doc/core_layout.png).
 
-Tools: ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, Icarus Verilog with the ngspice
+Tools: ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, KLayout's Python module under
+`PYTHON_EXE` (default /opt/eda/bin/python3) for the kit's PCells, Icarus Verilog with the ngspice
 `ivlng` shim, Python 3.11 or later, and `signoff`. Python packages come from
 requirements.txt into build/venv.
 
@@ -77,8 +80,9 @@ requirements.txt into build/venv.
 | netlist/ | one subcircuit a file, and akamux.spice for the top |
 | bench/ | ngspice decks; block decks with a fixed corner are run by hand |
 | gmid/, sizing/ | gm/ID extraction, sizing and the per-device targets |
+| layout/ | core layout script, PCell generator, own rule measure, layout plot |
 | rtl/ | control logic and its Icarus testbench |
 | trim/ | production trim search, offset bench, trim DAC sweep |
-| signoff/ | configuration, the locked limits copy, pending list |
+| signoff/ | configurations, the locked limits copy, pending list |
 | tests/ | pytest, tests/cases/, tests/faults/ |
-| doc/ | design review, failure notes, trim sweep |
+| doc/ | design review, failure notes, core layout, trim sweep |
