@@ -135,8 +135,10 @@ def flatten(circuits):
             if inst.model in circuits:
                 ports = circuits[inst.model]["ports"]
                 units.append((name, dict(zip(ports, nets))))
-            elif inst.model.startswith("cap_"):
+            elif inst.model == "cap_cmim":
                 devices.append(Device(name, inst.model, nets, microns(inst.params["w"]), microns(inst.params["l"])))
+            elif inst.model not in ("sg13_hv_pmos", "sg13_hv_nmos"):
+                raise SystemExit(f"core.py: {name} is a {inst.model}, which this layout does not draw")
             else:
                 devices.append(Device(name, inst.model, nets, microns(inst.params["w"]), microns(inst.params["l"]),
                                       int(float(inst.params.get("ng", "1")))))
