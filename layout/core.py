@@ -246,6 +246,7 @@ class Drawing:
 
     def via(self, layer, x, y):
         half = VIA / 2
+        x, y = snap(x), snap(y)
         self.rect(layer, x - half, y - half, x + half, y + half)
 
     def via1_on_strip(self, x, y):
@@ -735,8 +736,8 @@ def finish(drawing, channels, spans, caps, ports):
             busy.append(track.y)
 
     def free_height(near):
-        candidates = sorted((abs(near + step * 1.2 - near), near + step * 1.2) for step in range(-200, 201))
-        for _, height in candidates:
+        for step in sorted(range(-200, 201), key=abs):
+            height = snap(near + step * 1.2)
             if all(abs(height - other) >= 1.6 for other in busy):
                 busy.append(height)
                 return height
