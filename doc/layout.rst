@@ -43,17 +43,18 @@ Matching
 --------
 
 Input pair (xpin, xpfb)
-   Both devices share one diffusion in two rows of the same finger width. The second row
-   is the first one mirrored, so the pattern is point-symmetric and both devices have their
-   centroid at the centre. With an odd finger count per row (7 of each device at 14
-   fingers) the rows start and end with a drain; with an even count, with the source. One
-   dummy gate stands at each end of each row on a diffusion of its own, with gate, source
-   and drain on the bulk net. The gates of one device are strapped above the row and those
-   of the other below it; the strap between the two rows serves both rows.
+   Both devices share one diffusion in two rows of the same finger width, half of each
+   device's fingers in each row, with the drains of the two devices alternating along the
+   row. The second row is the first one mirrored, so the pattern is point-symmetric and both
+   devices have their centroid at the centre. A row starts and ends with the common source
+   when each device has an even number of fingers in it, and with a drain when the number
+   is odd. One dummy gate stands at each end of each row on a diffusion of its own, with
+   gate, source and drain on the bulk net. The gates of one device are strapped above the
+   row and those of the other below it; the strap between the two rows serves both rows.
 
 Fold sinks (xsink1, xsink2) and mirror sources (xsrc1, xsrc2)
-   Drawn the same way as the pair, interdigitated with end dummies. A device with an odd
-   finger count (the sources, 3 fingers) is drawn as one row.
+   Drawn the same way as the pair, interdigitated with end dummies. A pair of devices with
+   an odd finger count (the sources, 5 fingers each) is drawn as one row.
 
 Trim units
    The 64 units (63 binary-weighted and the fixed one), each a stack of five 0.3 um x
@@ -136,3 +137,34 @@ Its tests (tests/test_rules.py) write small cases from tests/cases/rules/ into G
 The planted fault tests/faults/trim_half_rewired.patch wires the upper half of the trim
 array from the lower half's list of outputs, and the configuration's fault check requires
 LVS to fail on it.
+
+Results
+-------
+
+The figures below are those of the repaired core's netlists. DRC, LVS and the core step
+come from ``signoff run signoff/core.toml`` (verdict SIGNOFF PASS); phase margin and supply
+rejection from ``signoff sim signoff/akamux.toml loop`` and ``psrr`` at each corner, on the
+extracted core, and again with ``--schematic`` for the figures in parentheses. Ranges
+cover -40 C, 27 C and 125 C.
+
++------------------------------------+---------------------+---------------------+---------------------+
+| Check                              | typ                 | slow                | fast                |
++====================================+=====================+=====================+=====================+
+| DRC markers, kit deck              | 0                                                               |
++------------------------------------+---------------------+---------------------+---------------------+
+| LVS                                | match                                                           |
++------------------------------------+---------------------+---------------------+---------------------+
+| layout/rules.py                    | no violation                                                    |
++------------------------------------+---------------------+---------------------+---------------------+
+| area                               | 36106 um2 (344 um x 105 um)                                     |
++------------------------------------+---------------------+---------------------+---------------------+
+| phase margin (deg), at least 55    | 67.0 to 69.0        | 70.0 to 71.9        | 63.4 to 65.3        |
+|                                    | (67.7 to 69.7)      | (70.7 to 72.7)      | (64.0 to 66.0)      |
++------------------------------------+---------------------+---------------------+---------------------+
+| supply rejection (dB), at least 40 | 51.7 (51.9)         | 51.5 (51.7)         | 51.6 (51.9)         |
++------------------------------------+---------------------+---------------------+---------------------+
+| core step (us), at most 2.0        | 0.38 to 0.43        | 0.37 to 0.41        | 0.35 to 0.40        |
++------------------------------------+---------------------+---------------------+---------------------+
+
+The layout costs about 0.7 degrees of phase margin and 0.2 dB to 0.3 dB of supply
+rejection against the schematic.
