@@ -37,7 +37,7 @@ have wells of their own when their bulk is not vddio. Every row carries a tie st
 its full length: ptap1 to vss under an NMOS row, ntap1 to the bulk net in a PMOS row. The
 trim array has three ntap1 rows (below, between and above its halves), because the kit's
 LU.a rule requires every P+ area in a well to lie within 20 um of a well tie and a trim unit
-is 65 um long. The whole drawn area is covered by ThickGateOx.
+is over 60 um long. The whole drawn area is covered by ThickGateOx.
 
 Matching
 --------
@@ -57,8 +57,9 @@ Fold sinks (xsink1, xsink2) and mirror sources (xsrc1, xsrc2)
    an odd finger count (the sources, 5 fingers each) is drawn as one row.
 
 Trim units
-   The 64 units (63 binary-weighted and the fixed one), each a stack of five 0.3 um x
-   12.5 um devices in one diffusion, sit one to a row in two halves of 32 rows. Row
+   The 64 units (63 binary-weighted and the fixed one), each the trim unit of
+   netlist/trimdac.spice in one diffusion (one 0.3 um x 62.5 um device; a series stack is
+   drawn with its gates in a line), sit one to a row in two halves of 32 rows. Row
    positions come in pairs mirrored about the array's centre, and every bit takes whole
    pairs, so every bit has its centroid at the centre. Bit 0 and the fixed unit share the
    innermost pair. The pairs are handed out in bit-reversed order from the centre outward, so
