@@ -142,11 +142,11 @@ LVS to fail on it.
 Results
 -------
 
-The figures below are those of the repaired core's netlists. DRC, LVS and the core step
-come from ``signoff run signoff/core.toml`` (verdict SIGNOFF PASS); phase margin and supply
-rejection from ``signoff sim signoff/akamux.toml loop`` and ``psrr`` at each corner, on the
-extracted core, and again with ``--schematic`` for the figures in parentheses. Ranges
-cover -40 C, 27 C and 125 C.
+The figures below are those of the repaired core's netlists. DRC and LVS come from
+``signoff run signoff/core.toml`` (verdict SIGNOFF PASS). Phase margin, supply rejection
+and the core step come from ``signoff sim signoff/akamux.toml`` with the benches loop, psrr
+and core_step at each corner on the extracted core, and the figures in parentheses from the
+same runs with ``--schematic``. Ranges cover -40 C, 27 C and 125 C.
 
 +------------------------------------+---------------------+---------------------+---------------------+
 | Check                              | typ                 | slow                | fast                |
@@ -157,15 +157,15 @@ cover -40 C, 27 C and 125 C.
 +------------------------------------+---------------------+---------------------+---------------------+
 | layout/rules.py                    | no violation                                                    |
 +------------------------------------+---------------------+---------------------+---------------------+
-| area                               | 36106 um2 (344 um x 105 um)                                     |
+| area                               | 35947 um2 (343 um x 105 um)                                     |
 +------------------------------------+---------------------+---------------------+---------------------+
-| phase margin (deg), at least 55    | 67.0 to 69.0        | 70.0 to 71.9        | 63.4 to 65.3        |
-|                                    | (67.7 to 69.7)      | (70.7 to 72.7)      | (64.0 to 66.0)      |
+| phase margin (deg), at least 55    | 67.1 to 69.1        | 70.1 to 72.0        | 63.6 to 65.4        |
+|                                    | (67.8 to 69.8)      | (70.8 to 72.8)      | (64.2 to 66.2)      |
 +------------------------------------+---------------------+---------------------+---------------------+
-| supply rejection (dB), at least 40 | 51.7 (51.9)         | 51.5 (51.7)         | 51.6 (51.9)         |
+| supply rejection (dB), at least 40 | 51.8 (52.1)         | 51.6 (51.9)         | 51.8 (52.1)         |
 +------------------------------------+---------------------+---------------------+---------------------+
-| core step (us), at most 2.0        | 0.38 to 0.43        | 0.37 to 0.41        | 0.35 to 0.40        |
+| core step (us), at most 2.0        | 0.39 to 0.43        | 0.38 to 0.41        | 0.35 to 0.40        |
 +------------------------------------+---------------------+---------------------+---------------------+
 
-The layout costs about 0.7 degrees of phase margin and 0.2 dB to 0.3 dB of supply
-rejection against the schematic.
+The layout costs about 0.7 degrees of phase margin and 0.3 dB of supply rejection against
+the schematic.
