@@ -96,7 +96,8 @@ def bits(code):
 
 
 def macro(trim_sources, supply_sources, sense0, select):
-    lines = [f".include {ROOT / 'netlist' / 'akamux.spice'}", f".include {ROOT / 'netlist' / 'core.spice'}", ""]
+    # core is a listed cell, so $SIGNOFF_NETLIST carries it with the other leaf blocks
+    lines = [f".include {ROOT / 'netlist' / 'akamux.spice'}", ""]
     lines += supply_sources
     lines += ["* reference current, sunk with a 0.1 V compliance knee over an estimated 1 pF of wiring",
               "biref iref 0 i = 10u * tanh(v(iref) / 0.1)",
