@@ -2,7 +2,7 @@
 
 import sys
 
-UNIT_L = "62.5u"
+UNIT_L = "55.5u"
 BITS = 6
 
 

@@ -78,9 +78,9 @@ def report(results, samples):
              f"Each process has the nominal circuit and {samples} mismatch samples (seeds 1 to {samples}). "
              "Range is half the span from code 0 to code 63; the carry DNL is the step from code 011111 "
              "to 100000 less one LSB.", "",
-             "+---------+---------+----------+-----------+------------+------------+------------+-----------+",
-             "| process | sample  | LSB (mV) | range (mV)| mid (mV)   | carry DNL  | worst DNL  | monotonic |",
-             "+=========+=========+==========+===========+============+============+============+===========+"]
+             "+---------+------------+----------+------------+------------+------------+------------+-----------+",
+             "| process | sample     | LSB (mV) | range (mV) | mid (mV)   | carry DNL  | worst DNL  | monotonic |",
+             "+=========+============+==========+============+============+============+============+===========+"]
     for process in PROCESSES:
         rows = sorted((seed, figures) for name, seed, figures in results if name == process)
         for seed, figures in rows:
@@ -101,7 +101,7 @@ def row(process, sample, figures):
     cells = [process, sample, f"{figures['lsb_mv']:.4f}", f"{figures['range_mv']:.3f}",
              f"{figures['mid_code_mv']:+.4f}", f"{figures['carry_dnl_lsb']:+.3f}",
              f"{figures['worst_dnl_lsb']:+.3f}", "yes" if figures["monotonic"] else "no"]
-    widths = (9, 9, 10, 11, 12, 12, 12, 11)
+    widths = (9, 12, 10, 12, 12, 12, 12, 11)
     line = "|" + "|".join(f" {cell:<{width - 1}}" for cell, width in zip(cells, widths)) + "|"
     return line + "\n+" + "+".join("-" * width for width in widths) + "+"
 
