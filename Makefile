@@ -13,10 +13,10 @@ export SPICE_USERINIT_DIR := $(CURDIR)/build/spice
 all: scan
 
 # whole-circuit channel scan at typical, through the control logic
-scan: venv spiceinit ctrl-vvp
+scan: venv spiceinit
 	signoff sim signoff/akamux.toml scan --corner typ
 
-test: venv spiceinit ctrl-vvp
+test: venv spiceinit ctrl-vvp ctrl-netlist
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) size-check
 	signoff run signoff/akamux.toml
@@ -47,8 +47,13 @@ include gmid/gmid.mk
 include rtl/rtl.mk
 
 .PHONY: trim-sweep
-trim-sweep: build/spice/.spiceinit
+trim-sweep: venv spiceinit
 	$(PYTHON) trim/sweep.py --jobs $(JOBS)
+
+# charge injection of a channel switch at typical and 27 C, outside CI
+.PHONY: charge
+charge: venv spiceinit
+	signoff sim bench/charge.toml charge --corner typ --at temp=27 -j 1 --out build/charge
 
 # block decks with their own corner lines, run by hand from bench/
 BLOCK_DECKS = mux_ron clamp_ramp esd_leak lshift_cross coredet

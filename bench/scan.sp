@@ -1,78 +1,12 @@
 channel scan through the control logic, whole circuit
-* Every channel is selected once, in the order 5 2 7 0 3 6 1 4, for 3 us each; the pad
-* is read over 0.3 us ending 2.9 us after each sel edge, after ready.
+* Every channel is selected once, in the order 5 2 7 0 3 6 1 4. Channel 5 is selected before
+* en rises at 13.5375 us, and each later channel 2.5 us after the one before, from 18.0375 us.
+* Each pad value is read at the rising edge of ready that follows its selection.
 
-.include netlist/akamux.spice
-.include netlist/core.spice
-.options method=gear reltol=1e-4 klu vntol=1e-5 abstol=1e-10
+.include bench/harness.inc
+.options method=gear
 
-* supplies and the reference current, sunk by the bench over an estimated 1 pF of wiring
-vvddio vddio 0 pwl(0 0 10u {vdd})
 vvddcore vdd_core 0 pwl(0 0 2u 0 12u {vdd_core})
-iiref iref 0 pwl(0 0 10u 10u)
-ciref iref 0 1p
-
-* control logic in Icarus
-* The 20 MHz clock is a sinusoid between the core rails into the logic's input bridge. A
-* source with corners would cut the timestep of the whole macro at every clock edge.
-vclk clk_pin 0 sin({0.5*vdd_core} {0.5*vdd_core} 20meg 0 0 -90)
-rclk clk_pin clk 1k
-* An input between in_low and in_high reaches Icarus as x, and 0 to x to 1 makes two
-* rising edges, so the input bridges switch at one threshold.
-.model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl.vvp"]
-.model core_in adc_bridge in_low={0.5*vdd_core} in_high={0.5*vdd_core} rise_delay=100p fall_delay=100p
-.model core_out dac_bridge out_low=0 out_high={vdd_core} out_undef={0.5*vdd_core} t_rise=1n t_fall=1n
-rrst rst_pin rst_n 1k
-ren en_pin en 1k
-rsel2 sel2_pin sel2 1k
-rsel1 sel1_pin sel1 1k
-rsel0 sel0_pin sel0 1k
-crst rst_n 0 5f
-cen en 0 5f
-csel2 sel2 0 5f
-csel1 sel1 0 5f
-csel0 sel0 0 5f
-ainputs [clk rst_n en sel2 sel1 sel0] [clk_d rst_d en_d sel2_d sel1_d sel0_d] core_in
-alogic [clk_d rst_d en_d sel2_d sel1_d sel0_d] [ch7_d ch6_d ch5_d ch4_d ch3_d ch2_d ch1_d ch0_d enable_d ready_d] ctrl_logic
-aoutputs [ch7_d ch6_d ch5_d ch4_d ch3_d ch2_d ch1_d ch0_d enable_d ready_d] [ch7_a ch6_a ch5_a ch4_a ch3_a ch2_a ch1_a ch0_a enable_a ready_a] core_out
-
-* the logic's output buffers
-xbufch0 ch0 ch0_a vdd_core 0 sg13g2_buf_1
-xbufch1 ch1 ch1_a vdd_core 0 sg13g2_buf_1
-xbufch2 ch2 ch2_a vdd_core 0 sg13g2_buf_1
-xbufch3 ch3 ch3_a vdd_core 0 sg13g2_buf_1
-xbufch4 ch4 ch4_a vdd_core 0 sg13g2_buf_1
-xbufch5 ch5 ch5_a vdd_core 0 sg13g2_buf_1
-xbufch6 ch6 ch6_a vdd_core 0 sg13g2_buf_1
-xbufch7 ch7 ch7_a vdd_core 0 sg13g2_buf_1
-xbufen enable enable_a vdd_core 0 sg13g2_buf_1
-xbufready ready ready_a vdd_core 0 sg13g2_buf_1
-cready ready 0 20f
-
-* trim pins at mid code 100000
-xbuftrim0 trim0 0 vdd_core 0 sg13g2_buf_1
-xbuftrim1 trim1 0 vdd_core 0 sg13g2_buf_1
-xbuftrim2 trim2 0 vdd_core 0 sg13g2_buf_1
-xbuftrim3 trim3 0 vdd_core 0 sg13g2_buf_1
-xbuftrim4 trim4 0 vdd_core 0 sg13g2_buf_1
-xbuftrim5 trim5 vdd_core vdd_core 0 sg13g2_buf_1
-
-* sense points, each through 10 kOhm
-rsense0 sense0 in0 10k
-rsense1 sense1 in1 10k
-rsense2 sense2 in2 10k
-rsense3 sense3 in3 10k
-rsense4 sense4 in4 10k
-rsense5 sense5 in5 10k
-rsense6 sense6 in6 10k
-rsense7 sense7 in7 10k
-
-xdut in0 in1 in2 in3 in4 in5 in6 in7 pad iref ch0 ch1 ch2 ch3 ch4 ch5 ch6 ch7 enable
-+ trim0 trim1 trim2 trim3 trim4 trim5 vdd_core vddio 0 akamux
-
-* load: 20 pF and the bond pad, 0.25 pF estimated from the kit's metal figures
-cload pad 0 20p
-cbondpad pad 0 0.25p
 
 vsense0 sense0 0 0.2
 vsense1 sense1 0 1.4
@@ -83,53 +17,104 @@ vsense5 sense5 0 1.25
 vsense6 sense6 0 0.8
 vsense7 sense7 0 0.5
 
-* pins: reset released at 13.02 us, en at 13.52 us; sel steps at 16.02 us and every 3 us
-* order 5 (101), 2 (010), 7 (111), 0 (000), 3 (011), 6 (110), 1 (001), 4 (100)
-vrst rst_pin 0 pwl(0 0 13.02u 0 13.0205u {vdd_core})
-ven en_pin 0 pwl(0 0 13.52u 0 13.5205u {vdd_core})
-vsel2 sel2_pin 0 pwl(0 0 16.02u 0 16.0205u {vdd_core} 19.02u {vdd_core} 19.0205u 0 22.02u 0 22.0205u {vdd_core}
-+ 25.02u {vdd_core} 25.0205u 0 31.02u 0 31.0205u {vdd_core} 34.02u {vdd_core} 34.0205u 0 37.02u 0 37.0205u {vdd_core})
-vsel1 sel1_pin 0 pwl(0 0 19.02u 0 19.0205u {vdd_core} 25.02u {vdd_core} 25.0205u 0 28.02u 0 28.0205u {vdd_core}
-+ 34.02u {vdd_core} 34.0205u 0)
-vsel0 sel0_pin 0 pwl(0 0 16.02u 0 16.0205u {vdd_core} 19.02u {vdd_core} 19.0205u 0 22.02u 0 22.0205u {vdd_core}
-+ 25.02u {vdd_core} 25.0205u 0 28.02u 0 28.0205u {vdd_core} 31.02u {vdd_core} 31.0205u 0 34.02u 0 34.0205u {vdd_core}
-+ 37.02u {vdd_core} 37.0205u 0)
+* pins: reset released at 13.0375 us, en at 13.5375 us
+vrst rst_pin 0 pwl(0 0 13.0375u 0 13.038u {vdd_core})
+ven en_pin 0 pwl(0 0 13.5375u 0 13.538u {vdd_core})
+vsel2 sel2_pin 0 pwl(0 0 12.5375u 0 12.538u {vdd_core} 18.0375u {vdd_core} 18.038u 0 20.5375u 0
++ 20.538u {vdd_core} 23.0375u {vdd_core} 23.038u 0 28.0375u 0 28.038u {vdd_core} 30.5375u {vdd_core}
++ 30.538u 0 33.0375u 0 33.038u {vdd_core})
+vsel1 sel1_pin 0 pwl(0 0 18.0375u 0 18.038u {vdd_core} 23.0375u {vdd_core} 23.038u 0 25.5375u 0
++ 25.538u {vdd_core} 30.5375u {vdd_core} 30.538u 0)
+vsel0 sel0_pin 0 pwl(0 0 12.5375u 0 12.538u {vdd_core} 18.0375u {vdd_core} 18.038u 0 20.5375u 0
++ 20.538u {vdd_core} 23.0375u {vdd_core} 23.038u 0 25.5375u 0 25.538u {vdd_core} 28.0375u {vdd_core}
++ 28.038u 0 30.5375u 0 30.538u {vdd_core} 33.0375u {vdd_core} 33.038u 0)
 
 .control
-save v(pad)
-tran 5n 40.02u 0 10n
-meas tran pad5 avg v(pad) from=18.62u to=18.92u
-meas tran pad2 avg v(pad) from=21.62u to=21.92u
-meas tran pad7 avg v(pad) from=24.62u to=24.92u
-meas tran pad0 avg v(pad) from=27.62u to=27.92u
-meas tran pad3 avg v(pad) from=30.62u to=30.92u
-meas tran pad6 avg v(pad) from=33.62u to=33.92u
-meas tran pad1 avg v(pad) from=36.62u to=36.92u
-meas tran pad4 avg v(pad) from=39.62u to=39.92u
-let pad_v_0 = pad0
-let pad_v_1 = pad1
-let pad_v_2 = pad2
-let pad_v_3 = pad3
-let pad_v_4 = pad4
-let pad_v_5 = pad5
-let pad_v_6 = pad6
-let pad_v_7 = pad7
+set numdgt=10
+save v(pad) v(ready) v(sense0) v(sense1) v(sense2) v(sense3) v(sense4) v(sense5) v(sense6) v(sense7)
+tran 5n 35.3u 0 2n
+
+* A failed meas keeps the value that its vector had, so each starts at -1 and is checked.
+let ready1 = -1
+let ready2 = -1
+let ready3 = -1
+let ready4 = -1
+let ready5 = -1
+let ready6 = -1
+let ready7 = -1
+let ready8 = -1
+
+* ready edges, one for each selection
+let half = 0.5 * vecmax(v(ready))
+meas tran ready1 when v(ready)=$&half rise=1
+meas tran ready2 when v(ready)=$&half rise=2
+meas tran ready3 when v(ready)=$&half rise=3
+meas tran ready4 when v(ready)=$&half rise=4
+meas tran ready5 when v(ready)=$&half rise=5
+meas tran ready6 when v(ready)=$&half rise=6
+meas tran ready7 when v(ready)=$&half rise=7
+meas tran ready8 when v(ready)=$&half rise=8
+
+* every edge must fall between its own selection and the next
+let found = (ready1 gt 13.5375u) * (ready1 lt 18.0375u) * (ready2 gt 18.0375u) * (ready2 lt 20.5375u)
+let found = found * (ready3 gt 20.5375u) * (ready3 lt 23.0375u) * (ready4 gt 23.0375u) * (ready4 lt 25.5375u)
+let found = found * (ready5 gt 25.5375u) * (ready5 lt 28.0375u) * (ready6 gt 28.0375u) * (ready6 lt 30.5375u)
+let found = found * (ready7 gt 30.5375u) * (ready7 lt 33.0375u) * (ready8 gt 33.0375u) * (ready8 lt 35.3u)
+if found eq 0
+  echo "Error: ready did not rise once after each selection"
+  quit 1
+end
+
+* pad and channel at each edge
+meas tran pad_v_5 find v(pad) at=$&ready1
+meas tran pad_v_2 find v(pad) at=$&ready2
+meas tran pad_v_7 find v(pad) at=$&ready3
+meas tran pad_v_0 find v(pad) at=$&ready4
+meas tran pad_v_3 find v(pad) at=$&ready5
+meas tran pad_v_6 find v(pad) at=$&ready6
+meas tran pad_v_1 find v(pad) at=$&ready7
+meas tran pad_v_4 find v(pad) at=$&ready8
+meas tran level5 find v(sense5) at=$&ready1
+meas tran level2 find v(sense2) at=$&ready2
+meas tran level7 find v(sense7) at=$&ready3
+meas tran level0 find v(sense0) at=$&ready4
+meas tran level3 find v(sense3) at=$&ready5
+meas tran level6 find v(sense6) at=$&ready6
+meas tran level1 find v(sense1) at=$&ready7
+meas tran level4 find v(sense4) at=$&ready8
 print pad_v_0 pad_v_1 pad_v_2 pad_v_3 pad_v_4 pad_v_5 pad_v_6 pad_v_7
-let worst_error_mv = (pad0 - 0.2) * 1000
-print worst_error_mv
-let worst_error_mv = (pad1 - 1.4) * 1000
-print worst_error_mv
-let worst_error_mv = (pad2 - 0.6) * 1000
-print worst_error_mv
-let worst_error_mv = (pad3 - 1.0) * 1000
-print worst_error_mv
-let worst_error_mv = (pad4 - 0.35) * 1000
-print worst_error_mv
-let worst_error_mv = (pad5 - 1.25) * 1000
-print worst_error_mv
-let worst_error_mv = (pad6 - 0.8) * 1000
-print worst_error_mv
-let worst_error_mv = (pad7 - 0.5) * 1000
+
+* worst error, signed, largest magnitude
+let error0 = (pad_v_0 - level0) * 1000
+let error1 = (pad_v_1 - level1) * 1000
+let error2 = (pad_v_2 - level2) * 1000
+let error3 = (pad_v_3 - level3) * 1000
+let error4 = (pad_v_4 - level4) * 1000
+let error5 = (pad_v_5 - level5) * 1000
+let error6 = (pad_v_6 - level6) * 1000
+let error7 = (pad_v_7 - level7) * 1000
+let worst_error_mv = error0
+if abs(error1) > abs(worst_error_mv)
+  let worst_error_mv = error1
+end
+if abs(error2) > abs(worst_error_mv)
+  let worst_error_mv = error2
+end
+if abs(error3) > abs(worst_error_mv)
+  let worst_error_mv = error3
+end
+if abs(error4) > abs(worst_error_mv)
+  let worst_error_mv = error4
+end
+if abs(error5) > abs(worst_error_mv)
+  let worst_error_mv = error5
+end
+if abs(error6) > abs(worst_error_mv)
+  let worst_error_mv = error6
+end
+if abs(error7) > abs(worst_error_mv)
+  let worst_error_mv = error7
+end
 print worst_error_mv
 .endc
 .end

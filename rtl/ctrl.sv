@@ -11,13 +11,15 @@ module ctrl (
 );
 
   localparam int DEAD_CLOCKS = 2;
-  localparam int SETTLE_CLOCKS = 40;
+  localparam int CHANGE_CLOCKS = 40;
+  localparam int ENABLE_CLOCKS = 80;
 
   logic       active_n;
   logic [1:0] release_sync;
   logic       running;
   logic [2:0] sel_held;
-  logic [5:0] count;
+  logic [6:0] count;
+  logic       warm;
 
   // en low clears like a reset, so every output falls at once without a clock.
   // Both are released through the same two-stage synchroniser.
@@ -31,11 +33,13 @@ module ctrl (
   assign running = release_sync[1];
 
   // channel sequencing
-  // count holds the clocks since the last change and stops once ready is set.
+  // count holds the clocks since the last change and stops once ready is set. warm marks the
+  // first ready after enable, so a change before it waits the full enable time again.
   always_ff @(posedge clk or negedge running) begin
     if (!running) begin
       sel_held <= '0;
       count    <= '0;
+      warm     <= 1'b0;
       ch       <= '0;
       enable   <= 1'b0;
       ready    <= 1'b0;
@@ -47,8 +51,11 @@ module ctrl (
       ready    <= 1'b0;
     end else if (!ready) begin
       count <= count + 1'b1;
-      if (count == 6'(DEAD_CLOCKS - 1)) ch <= 8'b1 << sel_held;
-      if (count == 6'(SETTLE_CLOCKS - 1)) ready <= 1'b1;
+      if (count == 7'(DEAD_CLOCKS - 1)) ch <= 8'b1 << sel_held;
+      if (count == (warm ? 7'(CHANGE_CLOCKS - 1) : 7'(ENABLE_CLOCKS - 1))) begin
+        ready <= 1'b1;
+        warm  <= 1'b1;
+      end
     end
   end
 

@@ -4,7 +4,8 @@ module ctrl_tb;
 
   localparam real PERIOD = 50.0;
   localparam int DEAD_CLOCKS = 2;
-  localparam int SETTLE_CLOCKS = 40;
+  localparam int CHANGE_CLOCKS = 40;
+  localparam int ENABLE_CLOCKS = 80;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'bx;
@@ -33,16 +34,23 @@ module ctrl_tb;
 
   // reference model
   // It follows the specified behaviour edge by edge: release two edges after rst_n and en are both
-  // high, enable on the next edge, channel after two dead clocks, ready 40 clocks after the change.
+  // high, enable on the next edge, channel after two dead clocks, ready 80 clocks after enable and
+  // 40 clocks after a later change. A change before the first ready waits the 80 clocks again.
   int         released = 0;
   bit         dropped = 1'b0;
   bit         model_enable = 1'b0;
+  bit         model_warm = 1'b0;
   logic [2:0] model_sel = '0;
   int         since_change = 0;
+
+  function automatic int settle_clocks();
+    return model_warm ? CHANGE_CLOCKS : ENABLE_CLOCKS;
+  endfunction
 
   always @(negedge en or negedge rst_n) begin
     dropped = 1'b1;
     model_enable = 1'b0;
+    model_warm = 1'b0;
     since_change = 0;
   end
 
@@ -54,13 +62,15 @@ module ctrl_tb;
     dropped = 1'b0;
     if (was_dropped || !high || released < 2) begin
       model_enable = 1'b0;
+      model_warm = 1'b0;
       since_change = 0;
     end else if (!model_enable || sel !== model_sel) begin
       model_enable = 1'b1;
       model_sel = sel;
       since_change = 0;
-    end else if (since_change < SETTLE_CLOCKS) begin
+    end else if (since_change < settle_clocks()) begin
       since_change++;
+      if (since_change == settle_clocks()) model_warm = 1'b1;
     end
     released = !high ? 0 : was_dropped ? 1 : released + 1;
   end
@@ -75,7 +85,7 @@ module ctrl_tb;
   endfunction
 
   function automatic logic expected_ready();
-    return active() && model_enable && since_change >= SETTLE_CLOCKS;
+    return active() && model_enable && since_change >= settle_clocks();
   endfunction
 
   always @(negedge clk) begin
@@ -136,7 +146,7 @@ module ctrl_tb;
     check(off_at - changed_at < PERIOD, "old channel not off at the first edge");
     check(on_at - changed_at > (DEAD_CLOCKS + 0.4) * PERIOD && on_at - changed_at < (DEAD_CLOCKS + 0.6) * PERIOD,
           "channel not on two clocks after the change");
-    check(ready_at - changed_at >= 2000.0 && ready_at - changed_at < (SETTLE_CLOCKS + 0.6) * PERIOD,
+    check(ready_at - changed_at >= 2000.0 && ready_at - changed_at < (CHANGE_CLOCKS + 0.6) * PERIOD,
           "ready not 2 us after the change");
     $display("sel %0d: channel off %0.1f ns, on %0.1f ns, ready %0.1f ns after the sel edge", target,
              off_at - changed_at, on_at - changed_at, ready_at - changed_at);
@@ -145,7 +155,7 @@ module ctrl_tb;
   initial begin
     int seed;
     int hold;
-    realtime rose_at;
+    realtime rose_at, enabled_at, changed_at;
 
     $timeformat(-9, 1, " ns", 0);
 
@@ -168,10 +178,15 @@ module ctrl_tb;
     en = 1'b1;
     rose_at = $realtime;
     wait (enable);
-    check($realtime - rose_at > 2.4 * PERIOD && $realtime - rose_at < 2.6 * PERIOD, "enable not on the third edge after en");
+    enabled_at = $realtime;
+    check(enabled_at - rose_at > 2.4 * PERIOD && enabled_at - rose_at < 2.6 * PERIOD, "enable not on the third edge after en");
     check(ch == 0, "channel on together with enable");
     wait (ready);
     check(ch == 8'b0000_1000, "ready without channel 3");
+    check($realtime - enabled_at > ENABLE_CLOCKS * PERIOD - 1.0 && $realtime - enabled_at < ENABLE_CLOCKS * PERIOD + 1.0,
+          "ready not 80 clocks after enable");
+    check($realtime - rose_at >= 4000.0, "ready less than 4 us after en");
+    $display("enable: enable %0.1f ns, ready %0.1f ns after the en edge", enabled_at - rose_at, $realtime - rose_at);
 
     // settled channel changes
     measure_switch(3'd5);
@@ -205,6 +220,21 @@ module ctrl_tb;
     en = 1'b1;
     wait (ready);
     check(ch == 8'b0001_0000, "channel 4 not back after en");
+
+    // change before the first ready after enable
+    en = 1'b0;
+    wait_clocks(3);
+    en = 1'b1;
+    wait_clocks(30);
+    check(enable && !ready, "not waiting for ready after enable");
+    sel = 3'd6;
+    changed_at = $realtime;
+    wait (ch == 8'b0100_0000);
+    wait (ready);
+    check($realtime - changed_at >= 4000.0 && $realtime - changed_at < (ENABLE_CLOCKS + 0.6) * PERIOD,
+          "ready not 4 us after a change made before the first ready");
+    $display("change before ready: ready %0.1f ns after the sel edge", $realtime - changed_at);
+    measure_switch(3'd4);
 
     // en glitch between two edges
     @(posedge clk);

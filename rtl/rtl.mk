@@ -1,16 +1,18 @@
 IVERILOG ?= iverilog
 VVP ?= vvp
 NGSPICE ?= ngspice
+CELL_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: ctrl-vvp ctrl-tb ctrl-cosim
+.PHONY: ctrl-netlist ctrl-tb ctrl-gates ctrl-logic
 
-# compiled logic for d_cosim, ctrl alone as the top module
-ctrl-vvp: build/ctrl.vvp
-build/ctrl.vvp: rtl/ctrl.sv
-	mkdir -p $(@D)
-	$(IVERILOG) -g2012 -s ctrl -o $@ $<
+# ctrl on the kit's cells, as XSPICE gates for the whole-circuit decks and as Verilog
+# netlist/ctrl.spice is committed; signoff compares it with the copy built here
+ctrl-netlist: build/ctrl.spice
+build/ctrl.spice build/ctrl_gates.v &: rtl/ctrl.sv rtl/ctrl_gates.py
+	mkdir -p build
+	python3 rtl/ctrl_gates.py --out build/ctrl.spice --verilog build/ctrl_gates.v
 
-# self-checking bench
+# self-checking bench on the source
 ctrl-tb: build/ctrl_tb.vvp
 	$(VVP) -n $< > build/ctrl_tb.log
 	cat build/ctrl_tb.log
@@ -20,15 +22,25 @@ build/ctrl_tb.vvp: rtl/ctrl.sv rtl/ctrl_tb.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s ctrl_tb -o $@ $^
 
-# mixed run by hand
-# ngspice lowers the case of the sim_args path, so the deck is run from a lower-case folder
-# that links the compiled logic beside it.
-ctrl-cosim: build/ctrl.vvp build/spice/.spiceinit
-	rm -rf build/ctrl_cosim
-	mkdir -p build/ctrl_cosim
-	ln -s ../ctrl.vvp build/ctrl_cosim/ctrl.vvp
-	sed -e 's#$$ROOT/build/ctrl.vvp#./ctrl.vvp#' -e 's#\.\./netlist/#$(CURDIR)/netlist/#' \
-	  bench/ctrl_cosim.sp > build/ctrl_cosim/ctrl_cosim.sp
-	cd build/ctrl_cosim && $(NGSPICE) -b ctrl_cosim.sp > ctrl_cosim.log 2>&1
-	! grep -E 'failed|Error|Unable to open' build/ctrl_cosim/ctrl_cosim.log
-	grep -E '_(ns|v) += ' build/ctrl_cosim/ctrl_cosim.log
+# the same bench on the synthesised netlist; Icarus cannot read the cells' specify blocks
+ctrl-gates: build/ctrl_gates_tb.vvp
+	$(VVP) -n $< > build/ctrl_gates_tb.log
+	cat build/ctrl_gates_tb.log
+	grep -qx 'failures = 0' build/ctrl_gates_tb.log
+	grep -qx 'unknown_outputs = 0' build/ctrl_gates_tb.log
+build/ctrl_gates_tb.vvp: build/ctrl_gates.v rtl/ctrl_tb.sv
+	$(IVERILOG) -g2012 -gno-specify -s ctrl_tb -o $@ $^ $(CELL_VERILOG)/sg13g2_stdcell.v $(CELL_VERILOG)/sg13g2_udp.v
+
+# the XSPICE gates with the level shifters, run by hand
+ctrl-logic: build/spice/.spiceinit
+	mkdir -p build/blocks
+	(cd bench && $(NGSPICE) -b ctrl_logic.sp) > build/blocks/ctrl_logic.log 2>&1
+	! grep -E 'failed|Error|Unable to open' build/blocks/ctrl_logic.log
+	grep -E '_(ns|v) += ' build/blocks/ctrl_logic.log
+
+# compiled logic for the d_cosim deck that still runs it (bench/iso.sp)
+.PHONY: ctrl-vvp
+ctrl-vvp: build/ctrl.vvp
+build/ctrl.vvp: rtl/ctrl.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s ctrl -o $@ $<

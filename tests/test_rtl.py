@@ -56,18 +56,32 @@ def test_bench_passes(tmp_path):
 def test_bench_times_channel_changes(tmp_path):
     output = run_bench(tmp_path)
     timings = re.findall(r"sel \d: channel off (\S+) ns, on (\S+) ns, ready (\S+) ns", output)
-    assert len(timings) == 4
+    assert len(timings) == 5
     for off, on, ready in timings:
         assert float(off) == pytest.approx(25.0)
         assert float(on) == pytest.approx(125.0)
         assert float(ready) == pytest.approx(2025.0)
 
 
+def test_bench_times_enable(tmp_path):
+    output = run_bench(tmp_path)
+    enable, ready = re.search(r"enable: enable (\S+) ns, ready (\S+) ns after the en edge", output).groups()
+    assert float(enable) == pytest.approx(125.0)
+    assert float(ready) == pytest.approx(4125.0)
+    early_change = re.search(r"change before ready: ready (\S+) ns after the sel edge", output)
+    assert float(early_change[1]) == pytest.approx(4025.0)
+
+
 # the bench on broken designs
 
 @pytest.mark.parametrize("old, new", [
-    ("SETTLE_CLOCKS = 40", "SETTLE_CLOCKS = 41"),
-    ("SETTLE_CLOCKS = 40", "SETTLE_CLOCKS = 39"),
+    ("CHANGE_CLOCKS = 40", "CHANGE_CLOCKS = 41"),
+    ("CHANGE_CLOCKS = 40", "CHANGE_CLOCKS = 39"),
+    ("ENABLE_CLOCKS = 80", "ENABLE_CLOCKS = 81"),
+    ("ENABLE_CLOCKS = 80", "ENABLE_CLOCKS = 79"),
+    ("ENABLE_CLOCKS = 80", "ENABLE_CLOCKS = 40"),
+    ("warm  <= 1'b1;", "warm  <= 1'b0;"),
+    ("warm     <= 1'b0;", "warm     <= 1'b1;"),
     ("DEAD_CLOCKS = 2", "DEAD_CLOCKS = 1"),
     ("assign active_n = rst_n & en;", "assign active_n = rst_n;"),
     ("else release_sync <= {release_sync[0], 1'b1};", "else release_sync <= 2'b11;"),

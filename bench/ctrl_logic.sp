@@ -1,4 +1,4 @@
-control logic in Icarus through d_cosim, driving the level shifters through core buffers
+control logic as XSPICE gates, driving the level shifters through core buffers
 .param vdd=3.3 vdd_core=1.2
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
@@ -6,21 +6,19 @@ control logic in Icarus through d_cosim, driving the level shifters through core
 .include sg13g2_stdcell.spice
 .include ../netlist/lshift.spice
 .include ../netlist/coredet.spice
-
-* compiled logic, made by make ctrl-vvp
-.model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl.vvp"]
+.include ../netlist/ctrl.spice
 
 * supplies, vdd_core after vddio
 vio vddio 0 pwl(0 0 10u {vdd})
 vcore vdd_core 0 pwl(0 0 2u 0 12u {vdd_core})
 
-* pins: reset released at 13 us, en at 13.5 us, channel 0, then 2 at 16.02 us and 5 at 18.52 us
+* pins: reset released at 13 us, en at 13.5 us, channel 0, then 2 at 18.02 us and 5 at 20.52 us
 vclk clk_pin 0 pulse(0 {vdd_core} 0 0.5n 0.5n 24.5n 50n)
 vrst rst_pin 0 pwl(0 0 13.02u 0 13.0205u {vdd_core})
 ven en_pin 0 pwl(0 0 13.52u 0 13.5205u {vdd_core})
-vsel2 sel2_pin 0 pwl(0 0 18.52u 0 18.5205u {vdd_core})
-vsel1 sel1_pin 0 pwl(0 0 16.02u 0 16.0205u {vdd_core} 18.52u {vdd_core} 18.5205u 0)
-vsel0 sel0_pin 0 pwl(0 0 18.52u 0 18.5205u {vdd_core})
+vsel2 sel2_pin 0 pwl(0 0 20.52u 0 20.5205u {vdd_core})
+vsel1 sel1_pin 0 pwl(0 0 18.02u 0 18.0205u {vdd_core} 20.52u {vdd_core} 20.5205u 0)
+vsel0 sel0_pin 0 pwl(0 0 20.52u 0 20.5205u {vdd_core})
 rclk clk_pin clk 1k
 rrst rst_pin rst_n 1k
 ren en_pin en 1k
@@ -35,14 +33,7 @@ csel1 sel1 0 5f ; input bridge and wiring
 csel0 sel0 0 5f ; input bridge and wiring
 
 * logic
-* An input between in_low and in_high reaches Icarus as x, and 0 to x to 1 makes two posedges,
-* so the input bridges switch at one threshold.
-.model core_in adc_bridge in_low={0.5*vdd_core} in_high={0.5*vdd_core} rise_delay=100p fall_delay=100p
-.model core_out dac_bridge out_low=0 out_high={vdd_core} out_undef={0.5*vdd_core} t_rise=200p t_fall=200p
-ainputs [clk rst_n en sel2 sel1 sel0] [clk_d rst_d en_d sel2_d sel1_d sel0_d] core_in
-* The shim maps vector ports most significant bit first.
-alogic [clk_d rst_d en_d sel2_d sel1_d sel0_d] [ch7_d ch6_d ch5_d ch4_d ch3_d ch2_d ch1_d ch0_d enable_d ready_d] ctrl_logic
-aoutputs [ch7_d ch6_d ch5_d ch4_d ch3_d ch2_d ch1_d ch0_d enable_d ready_d] [ch7_a ch6_a ch5_a ch4_a ch3_a ch2_a ch1_a ch0_a enable_a ready_a] core_out
+xlogic clk rst_n en sel2 sel1 sel0 ch7_a ch6_a ch5_a ch4_a ch3_a ch2_a ch1_a ch0_a enable_a ready_a ctrl
 
 * core buffers
 xbuf0 ch0 ch0_a vdd_core 0 sg13g2_buf_1
@@ -90,15 +81,19 @@ conb7 onb7 0 300f
 cpdb pdb 0 500f
 cpd pd 0 500f
 
-.options method=gear reltol=1e-4
+.options method=gear
 
 .control
 set num_threads=1
-save v(vddio) v(vdd_core) v(sel2) v(sel1) v(ready) v(on0) v(on1) v(on2) v(on3) v(on4) v(on5) v(on6) v(on7) v(onb0) v(onb2) v(onb5) v(pdb)
-tran 1n 21u
+save v(vddio) v(vdd_core) v(en) v(sel2) v(sel1) v(ready) v(on0) v(on1) v(on2) v(on3) v(on4) v(on5) v(on6) v(on7) v(onb0) v(onb2) v(onb5) v(pdb)
+tran 1n 23u
 
 let core_half = 0.5 * v(vdd_core)[length(v(vdd_core)) - 1]
 let io_half = 0.5 * v(vddio)[length(v(vddio)) - 1]
+
+* enable on channel 0
+meas tran t_enable when v(en)=$&core_half rise=1
+meas tran t_ready_on0 when v(ready)=$&core_half rise=1 from=$&t_enable
 
 * first change, channel 0 to 2
 meas tran t_first when v(sel1)=$&core_half rise=1
@@ -116,10 +111,11 @@ meas tran t_ready_on2 when v(ready)=$&core_half rise=1 from=$&t_second
 
 * nothing else on once settled
 let others = max(max(max(v(on0), v(on1)), max(v(on2), v(on3))), max(max(v(on4), v(on6)), v(on7)))
-meas tran others_max_v max others from=20.6u to=21u
-meas tran ch5_on_v find v(on5) at=21u
-meas tran pdb_v find v(pdb) at=21u
+meas tran others_max_v max others from=22.6u to=23u
+meas tran ch5_on_v find v(on5) at=23u
+meas tran pdb_v find v(pdb) at=23u
 
+let ready_on_enable_ns = 1e9 * (t_ready_on0 - t_enable)
 let ch0_off_ns = 1e9 * (t_ch0_off - t_first)
 let ch2_on_ns = 1e9 * (t_ch2_on - t_first)
 let ready_off_first_ns = 1e9 * (t_ready_off1 - t_first)
@@ -128,6 +124,7 @@ let ch2_off_ns = 1e9 * (t_ch2_off - t_second)
 let ch5_on_ns = 1e9 * (t_ch5_on - t_second)
 let ready_off_second_ns = 1e9 * (t_ready_off2 - t_second)
 let ready_on_second_ns = 1e9 * (t_ready_on2 - t_second)
+print ready_on_enable_ns
 print ch0_off_ns ch2_on_ns ready_off_first_ns ready_on_first_ns
 print ch2_off_ns ch5_on_ns ready_off_second_ns ready_on_second_ns
 .endc

@@ -1,0 +1,102 @@
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "rtl"))
+
+import ctrl_gates  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "logic"
+CELL_VERILOG = ctrl_gates.LIBERTY.parents[1] / "verilog"
+FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
+
+# boolean functions
+
+@pytest.mark.parametrize("function, inputs, table", [
+    ("!((A1*A2)+B1)", ["A1", "A2", "B1"], "11100000"),
+    ("!(!A_N*B)", ["A_N", "B"], "1101"),
+    ("(A^B)", ["A", "B"], "0110"),
+    ("!(A^B)", ["A", "B"], "1001"),
+    ("!((A1+A2)*B1)", ["A1", "A2", "B1"], "11111000"),
+    ("A B'", ["A", "B"], "0100"),
+])
+def test_truth_table_known_answer(function, inputs, table):
+    assert ctrl_gates.truth_table(function, inputs) == table
+
+
+def test_truth_table_input_order():
+    assert ctrl_gates.truth_table("!(!A_N*B)", ["B", "A_N"]) == "1011"
+
+
+@pytest.mark.parametrize("function", ["", "!(A*B", "A**B", "A*B)", "(A$B)"])
+def test_garbled_function_fails(function):
+    with pytest.raises(ValueError):
+        ctrl_gates.parse_function(function)
+
+# liberty reading
+
+def test_table_interpolation_known_answer():
+    text = 'index_1 ("0.1, 0.3"); index_2 ("0.01, 0.03"); values ("1.0, 3.0", "2.0, 4.0");'
+    assert ctrl_gates.lookup(text, 0.1, 0.01) == pytest.approx(1.0)
+    assert ctrl_gates.lookup(text, 0.2, 0.02) == pytest.approx(2.5)
+    assert ctrl_gates.lookup(text, 0.3, 0.04) == pytest.approx(5.0)
+
+
+def test_table_of_wrong_size_fails():
+    with pytest.raises(ValueError):
+        ctrl_gates.table('index_1 ("0.1, 0.3"); index_2 ("0.01, 0.03"); values ("1.0, 3.0");')
+
+
+def test_read_cells():
+    cells = ctrl_gates.read_cells((CASES / "two_cells.lib").read_text(), {"demo_nand2b", "demo_dfrbpq"})
+    nand = cells["demo_nand2b"]
+    assert nand["flop"] is None
+    assert nand["pins"]["Y"]["function"] == "!(!A_N*B)"
+    assert nand["pins"]["B"]["capacitance"] == pytest.approx(0.003)
+    assert ctrl_gates.delay(nand["pins"]["Y"], "cell_fall", 0.01) == pytest.approx(0.225, abs=1e-9)
+    flop = cells["demo_dfrbpq"]["flop"]
+    assert flop == {"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B", "preset": None}
+
+
+def test_missing_cell_fails():
+    with pytest.raises(ValueError):
+        ctrl_gates.read_cells((CASES / "two_cells.lib").read_text(), {"demo_nand2b", "demo_nor2"})
+
+# the netlist
+
+def test_gate_netlist_passes_the_bench(tmp_path):
+    verilog = tmp_path / "ctrl_gates.v"
+    ctrl_gates.main_with(["--out", str(tmp_path / "ctrl.spice"), "--verilog", str(verilog)])
+    compiled = tmp_path / "ctrl_gates_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-gno-specify", "-s", "ctrl_tb", "-o", str(compiled), str(verilog),
+                    str(ROOT / "rtl" / "ctrl_tb.sv"), str(CELL_VERILOG / "sg13g2_stdcell.v"),
+                    str(CELL_VERILOG / "sg13g2_udp.v")], check=True, capture_output=True, text=True)
+    output = subprocess.run(["vvp", "-n", str(compiled)], check=True, capture_output=True, text=True).stdout
+    assert "failures = 0" in output.splitlines(), output
+    assert "unknown_outputs = 0" in output.splitlines(), output
+
+
+def test_xspice_gates_time_the_pins(tmp_path):
+    deck = tmp_path / "pins.sp"
+    deck.write_text("ctrl as XSPICE gates\n"
+                    f".include {ROOT / 'netlist' / 'ctrl.spice'}\n" + (CASES / "ctrl_pins.sp").read_text())
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
+    assert done.returncode == 0, done.stdout + done.stderr
+    figures = {match[1]: float(match[2]) for line in done.stdout.splitlines()
+               if (match := FIGURE.match(line.strip()))}
+    # the clock reaches the gates at the first timepoint past its crossing, up to 10 ns late here
+    assert 3990 < figures["enable_ready_ns"] < 4010
+    for name in ("early_change_ready_ns", "change_ready_ns"):
+        assert 2025 < figures[name] < 2037
+    for name in ("ch2_on_ns", "ch5_on_ns", "ch7_on_ns"):
+        assert 125 < figures[name] < 137
+    for name in ("ch0_off_ns", "ch2_off_ns", "ch5_off_ns"):
+        assert 25 < figures[name] < 37
+    assert figures["others_max"] == 0.0
+    assert figures["on_sum_max"] == pytest.approx(1.2, abs=1e-3)

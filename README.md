@@ -64,11 +64,14 @@ off. Rows not yet met, and parts not yet built, are listed in signoff/pending.
 
 Other targets: `make gmid` (curve families into build/gmid), `make size-check`,
 `make trim-sweep` (code sweep of the trim DAC into doc/trim_sweep.rst), `make ctrl-tb`,
-`make ctrl-cosim` and `make blocks` (block decks with their own corner lines).
+`make ctrl-netlist` (the control logic on the kit's cells, as XSPICE gates and as Verilog),
+`make ctrl-gates` (the logic's testbench on that netlist), `make ctrl-logic` (the gates with
+the level shifters in ngspice), `make charge` (charge injection of a channel switch, see
+doc/charge_injection.rst) and `make blocks` (block decks with their own corner lines).
 
 Tools: ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, Icarus Verilog with the ngspice
-`ivlng` shim, Python 3.11 or later, and `signoff`. Python packages come from
-requirements.txt into build/venv.
+`ivlng` shim (for bench/iso.sp), Yosys with its built-in slang front end, Python 3.11 or
+later, and `signoff`. Python packages come from requirements.txt into build/venv.
 
 ## Layout of the repository
 
@@ -77,7 +80,7 @@ requirements.txt into build/venv.
 | netlist/ | one subcircuit a file, and akamux.spice for the top |
 | bench/ | ngspice decks; block decks with a fixed corner are run by hand |
 | gmid/, sizing/ | gm/ID extraction, sizing and the per-device targets |
-| rtl/ | control logic and its Icarus testbench |
+| rtl/ | control logic, its testbench and the script that types it out as XSPICE gates |
 | trim/ | production trim search, offset bench, trim DAC sweep |
 | signoff/ | configuration, the locked limits copy, pending list |
 | tests/ | pytest, tests/cases/, tests/faults/ |
