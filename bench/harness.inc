@@ -33,9 +33,9 @@ csel1 sel1 0 5f
 csel0 sel0 0 5f
 
 * control logic, the kit's cells as XSPICE gates
-* Decks that move en or sel hold the timestep to 2 ns. After a step of 4 ns or more, the step
-* that followed an output edge of the gates never converged (timestep too small at the enable
-* and channel shifters, settle at typ and 27 C); at 2 ns it did.
+* Decks that move en or sel hold the timestep to 2 ns. With steps of up to 10 ns the step after
+* an output edge of the gates did not converge (settle at typ and 27 C, timestep too small at
+* the enable shifter); with 2 ns it did.
 xlogic clk rst_n en sel2 sel1 sel0 ch7_a ch6_a ch5_a ch4_a ch3_a ch2_a ch1_a ch0_a enable_a ready_a ctrl
 
 * the logic's output buffers

@@ -81,11 +81,34 @@ Whole-circuit transients too slow for the offset row
    40 s for 20 us. A pulse clock source cut the timestep at every edge (108 s for 8 us); the
    clock is now a sinusoid into the logic's input bridge (8 s for 8 us).
 
-Mixed runs stopped at the logic's first output edge
+Mixed runs stopped by the Icarus shim
    With a digital oscillator as the clock, the Icarus shim reported a time reversal whenever
-   ngspice rejected a step after the logic had advanced, and the run was void. Fix: the
-   sinusoidal clock, whose crossings are found on accepted steps only. The shim still stops
-   an occasional run (settle at typ and 27 C, scan at slow in one run).
+   ngspice rejected a step after the logic had advanced, and the run was void. The sinusoidal
+   clock made it rarer but did not end it: ``signoff sim signoff/akamux.toml settle --corner
+   slow --at temp=27`` still stopped with ngspice at 26.16260666 us and Icarus at
+   26.16265310 us. Cause: ngspice calls ``d_cosim`` after each Newton solution, before it
+   tests the step's truncation error, so Icarus had already run to the time of a step that
+   ngspice then rejected. Fix: the logic runs as XSPICE gates on the kit's cells
+   (``netlist/ctrl.spice``), whose state ngspice backs up with every rejected step, as
+   described in Logic in the whole-circuit runs.
+
+Timestep held near 1.7 ns by the clock pin
+   With the gates in place, the settle deck at typ and 27 C took 24808 timepoints for 38 us,
+   against 8622 for 32 us before. Cause: the 5 fF on clk, behind its 1 kOhm, made a 5 ps pole
+   that the sinusoidal clock drove at every step. Fix: no capacitor on clk, which gives about
+   110 timepoints a microsecond against 590 with it, in runs of the same deck cut short.
+
+Timestep too small at the logic's output edges
+   ``signoff sim signoff/akamux.toml settle --corner typ --at temp=27`` stopped at 13.666 us,
+   the first step after enable rose, with a timestep too small at the enable shifter, and at
+   typ and 125 C and at the channel switch at 30.17 us in other trials. Each stop came on the
+   step right after a gate output changed, with output edges of 30 ps to 140 ps from the
+   ``dac_bridge``. The level shifters with the gates alone (``bench/ctrl_logic.sp`` with the
+   sinusoidal clock) stopped the same way at fast and at typ and 125 C for edges of 30 ps to
+   100 ps, and passed at all nine corners and temperatures for 300 ps and up. Fix: each
+   output edge is the driving cell's transition into the core buffer and an estimated 100 fF
+   of wiring (0.54 ns to 0.72 ns full swing), and the decks that move en or sel hold the
+   timestep to 2 ns.
 
 Power-up does not converge on some mismatch samples
    At the bias switch-on the transient stops with a timestep too small at the reference node

@@ -10,47 +10,30 @@
 .model ctrl_in adc_bridge in_low={0.5*vdd_core} in_high={0.5*vdd_core} rise_delay=100p fall_delay=100p
 ainputs [clk rst_n en sel2 sel1 sel0] [clk_d rst_n_d en_d sel2_d sel1_d sel0_d] ctrl_in
 
-* output bridges: each driving cell's own edge behind its drive resistance, into the wire
-.model ctrl_out_ch0 dac_bridge out_low=0 out_high={vdd_core} out_undef={0.5*vdd_core} t_rise=28.6p t_fall=24.3p
-aout_ch0 [ch0_d] [ch0_cell] ctrl_out_ch0
-rdrive_ch0 ch0_cell ch0 2.94k
-cwire_ch0 ch0 0 5f
-.model ctrl_out_ch1 dac_bridge out_low=0 out_high={vdd_core} out_undef={0.5*vdd_core} t_rise=28.6p t_fall=24.3p
-aout_ch1 [ch1_d] [ch1_cell] ctrl_out_ch1
-rdrive_ch1 ch1_cell ch1 2.94k
-cwire_ch1 ch1 0 5f
-.model ctrl_out_ch2 dac_bridge out_low=0 out_high={vdd_core} out_undef={0.5*vdd_core} t_rise=28.6p t_fall=24.3p
-aout_ch2 [ch2_d] [ch2_cell] ctrl_out_ch2
-rdrive_ch2 ch2_cell ch2 2.94k
-cwire_ch2 ch2 0 5f
-.model ctrl_out_ch3 dac_bridge out_low=0 out_high={vdd_core} out_undef={0.5*vdd_core} t_rise=28.6p t_fall=24.3p
-aout_ch3 [ch3_d] [ch3_cell] ctrl_out_ch3
-rdrive_ch3 ch3_cell ch3 2.94k
-cwire_ch3 ch3 0 5f
-.model ctrl_out_ch4 dac_bridge out_low=0 out_high={vdd_core} out_undef={0.5*vdd_core} t_rise=28.6p t_fall=24.3p
-aout_ch4 [ch4_d] [ch4_cell] ctrl_out_ch4
-rdrive_ch4 ch4_cell ch4 2.94k
-cwire_ch4 ch4 0 5f
-.model ctrl_out_ch5 dac_bridge out_low=0 out_high={vdd_core} out_undef={0.5*vdd_core} t_rise=28.6p t_fall=24.3p
-aout_ch5 [ch5_d] [ch5_cell] ctrl_out_ch5
-rdrive_ch5 ch5_cell ch5 2.94k
-cwire_ch5 ch5 0 5f
-.model ctrl_out_ch6 dac_bridge out_low=0 out_high={vdd_core} out_undef={0.5*vdd_core} t_rise=28.6p t_fall=24.3p
-aout_ch6 [ch6_d] [ch6_cell] ctrl_out_ch6
-rdrive_ch6 ch6_cell ch6 2.94k
-cwire_ch6 ch6 0 5f
-.model ctrl_out_ch7 dac_bridge out_low=0 out_high={vdd_core} out_undef={0.5*vdd_core} t_rise=28.6p t_fall=24.3p
-aout_ch7 [ch7_d] [ch7_cell] ctrl_out_ch7
-rdrive_ch7 ch7_cell ch7 2.94k
-cwire_ch7 ch7 0 5f
-.model ctrl_out_enable dac_bridge out_low=0 out_high={vdd_core} out_undef={0.5*vdd_core} t_rise=28.6p t_fall=24.3p
-aout_enable [enable_d] [enable_cell] ctrl_out_enable
-rdrive_enable enable_cell enable 2.94k
-cwire_enable enable 0 5f
-.model ctrl_out_ready dac_bridge out_low=0 out_high={vdd_core} out_undef={0.5*vdd_core} t_rise=28.6p t_fall=24.3p
-aout_ready [ready_d] [ready_cell] ctrl_out_ready
-rdrive_ready ready_cell ready 2.86k
-cwire_ready ready 0 5f
+* output bridges
+* Each edge is the driving cell's transition into the core buffer and an estimated
+* 100 fF of wiring to the shifters. Edges under 0.1 ns left ngspice unable to converge
+* on the step after an output change at the fast corner.
+.model ctrl_out_ch0 dac_bridge out_low=0 out_high={vdd_core} out_undef={0.5*vdd_core} t_rise=718.3p t_fall=537.3p
+aout_ch0 [ch0_d] [ch0] ctrl_out_ch0
+.model ctrl_out_ch1 dac_bridge out_low=0 out_high={vdd_core} out_undef={0.5*vdd_core} t_rise=719.4p t_fall=538.2p
+aout_ch1 [ch1_d] [ch1] ctrl_out_ch1
+.model ctrl_out_ch2 dac_bridge out_low=0 out_high={vdd_core} out_undef={0.5*vdd_core} t_rise=719.4p t_fall=538.2p
+aout_ch2 [ch2_d] [ch2] ctrl_out_ch2
+.model ctrl_out_ch3 dac_bridge out_low=0 out_high={vdd_core} out_undef={0.5*vdd_core} t_rise=719.4p t_fall=538.2p
+aout_ch3 [ch3_d] [ch3] ctrl_out_ch3
+.model ctrl_out_ch4 dac_bridge out_low=0 out_high={vdd_core} out_undef={0.5*vdd_core} t_rise=718.3p t_fall=537.3p
+aout_ch4 [ch4_d] [ch4] ctrl_out_ch4
+.model ctrl_out_ch5 dac_bridge out_low=0 out_high={vdd_core} out_undef={0.5*vdd_core} t_rise=719.4p t_fall=538.2p
+aout_ch5 [ch5_d] [ch5] ctrl_out_ch5
+.model ctrl_out_ch6 dac_bridge out_low=0 out_high={vdd_core} out_undef={0.5*vdd_core} t_rise=719.4p t_fall=538.2p
+aout_ch6 [ch6_d] [ch6] ctrl_out_ch6
+.model ctrl_out_ch7 dac_bridge out_low=0 out_high={vdd_core} out_undef={0.5*vdd_core} t_rise=719.4p t_fall=538.2p
+aout_ch7 [ch7_d] [ch7] ctrl_out_ch7
+.model ctrl_out_enable dac_bridge out_low=0 out_high={vdd_core} out_undef={0.5*vdd_core} t_rise=719.3p t_fall=538.1p
+aout_enable [enable_d] [enable] ctrl_out_enable
+.model ctrl_out_ready dac_bridge out_low=0 out_high={vdd_core} out_undef={0.5*vdd_core} t_rise=775.5p t_fall=580.1p
+aout_ready [ready_d] [ready] ctrl_out_ready
 
 * cells, each model at the largest load that the cell drives here
 ag1 n87_d clk_d null ~release_sync1_d ch0_d null gate_dfrbpq_1

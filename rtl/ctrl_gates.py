@@ -17,6 +17,7 @@ LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
 
 INPUT_SLEW_NS = 0.1
 WIRE_LOAD_PF = 0.005
+OUTPUT_WIRE_PF = 0.1
 OUTPUT_LOAD = "sg13g2_buf_1"
 INPUT_BRIDGE_DELAY = "100p"
 
@@ -291,7 +292,10 @@ def write_netlist(module, cells, out):
     lines.append(f"ainputs [{' '.join(names[bit] for bit in input_bits)}] "
                  f"[{' '.join(digital[bit] for bit in input_bits)}] ctrl_in")
 
-    lines += ["", "* output bridges: each driving cell's own edge behind its drive resistance, into the wire"]
+    lines += ["", "* output bridges",
+              f"* Each edge is the driving cell's transition into the core buffer and an estimated",
+              f"* {OUTPUT_WIRE_PF * 1e3:.0f} fF of wiring to the shifters. Edges under 0.1 ns left ngspice unable to converge",
+              "* on the step after an output change at the fast corner."]
     drivers = {}
     for instance_name, instance in module["cells"].items():
         for pin, bits in instance["connections"].items():
@@ -301,13 +305,11 @@ def write_netlist(module, cells, out):
     for name, bits in outputs:
         for bit in bits:
             pin = cells[drivers[bit][0]]["pins"][drivers[bit][1]]
-            rise, fall = edge(pin, "rise_transition"), edge(pin, "fall_transition")
-            name = names[bit]
-            lines.append(f".model ctrl_out_{name} dac_bridge out_low=0 out_high={{vdd_core}} "
+            rise = edge(pin, "rise_transition", loads[bit] + OUTPUT_WIRE_PF)
+            fall = edge(pin, "fall_transition", loads[bit] + OUTPUT_WIRE_PF)
+            lines.append(f".model ctrl_out_{names[bit]} dac_bridge out_low=0 out_high={{vdd_core}} "
                          f"out_undef={{0.5*vdd_core}} t_rise={spice_number(rise)} t_fall={spice_number(fall)}")
-            lines.append(f"aout_{name} [{digital[bit]}] [{name}_cell] ctrl_out_{name}")
-            lines.append(f"rdrive_{name} {name}_cell {name} {drive_resistance(pin, loads[bit]):.2f}k")
-            lines.append(f"cwire_{name} {name} 0 {WIRE_LOAD_PF * 1e3:.0f}f")
+            lines.append(f"aout_{names[bit]} [{digital[bit]}] [{names[bit]}] ctrl_out_{names[bit]}")
 
     lines += ["", "* cells, each model at the largest load that the cell drives here"]
     ties = set()
@@ -384,16 +386,9 @@ def delay(pin, kind, load, timing_type=None):
     return max(lookup(text, INPUT_SLEW_NS, load + WIRE_LOAD_PF) for text in arcs_of(pin, kind, timing_type))
 
 
-def edge(pin, kind):
-    """Full-swing ramp of the cell's own 20 % to 80 % transition, at the smallest load of its table."""
-    tables = arcs_of(pin, kind, None)
-    return max(lookup(text, INPUT_SLEW_NS, table(text)[1][0]) for text in tables) / 0.6
-
-
-def drive_resistance(pin, load):
-    """Slope of the output delay against load, in kOhm, the larger of rise and fall."""
-    step = 0.01
-    return max((delay(pin, kind, load + step) - delay(pin, kind, load)) / step for kind in ("cell_rise", "cell_fall"))
+def edge(pin, kind, load):
+    """Full-swing ramp time of the dac bridge that gives the cell's 20 % to 80 % transition."""
+    return max(lookup(text, INPUT_SLEW_NS, load) for text in arcs_of(pin, kind, None)) / 0.6
 
 
 def read_output_load():
