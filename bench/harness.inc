@@ -2,6 +2,8 @@
 * A deck that includes it drives vdd_core, the pins rst_pin, en_pin and sel2_pin to sel0_pin,
 * and the sense points sense0 to sense7.
 
+* signoff writes this file and the netlists below into each run's own deck, resolving their
+* paths from the project's root, so they are written from there and not from bench/.
 .include netlist/akamux.spice
 .include netlist/core.spice
 .include netlist/ctrl.spice

@@ -12,12 +12,13 @@ the cell drives here (fanout pins plus 5 fF of wire). The typical library serves
 corner, because the logic's timing enters no analog figure; the flow's slack rows judge it.
 
 The pins reach the gates through ``adc_bridge`` at one threshold, half of vdd_core, so that
-a slow input never passes through x. Each output leaves through a ``dac_bridge`` with the
-edge of its driving cell, behind that cell's drive resistance (the slope of its delay
-against load, 2.94 kOhm) and 5 fF of wire, into the kit's ``sg13g2_buf_1`` in transistors,
+a slow input never passes through x. Each output leaves through a ``dac_bridge`` whose edge
+is the driving cell's transition into the core buffer and an estimated 100 fF of wiring to
+the shifters (0.54 ns to 0.72 ns full swing), into the kit's ``sg13g2_buf_1`` in transistors,
 which drives the level shifters as before. The clock is a 20 MHz sinusoid through 1 kOhm,
 which makes no breakpoint, and the decks move their pins half a period away from its rising
-crossings. ``bench/harness.inc`` holds this set-up once for all six decks.
+crossings. ``bench/harness.inc`` holds this set-up once for all six decks, and those that
+move en or sel hold the timestep to 2 ns.
 
 +-------------------------------+-------------------------------------------------------------+
 | Check                         | What it runs                                                |
@@ -59,13 +60,100 @@ logic has by then taken inputs from the rejected step.
 The XSPICE gates keep their state in ngspice's event queue, which ngspice backs up with
 every rejected step, so there is no second time base left to reverse.
 
-Two faults of the new set-up were found and mended on the way. They are in the failure notes:
-a 5 fF capacitor on the clock pin held every timestep near 1.7 ns, and a step of 4 ns or more
-before an output edge of the gates left the next step unable to converge, so the decks that
-move en or sel hold the timestep to 2 ns.
+Two faults of the new set-up were found and mended on the way, and the failure notes give
+both: a 5 fF capacitor on the clock pin held every timestep near 1.7 ns, and output edges
+under 0.1 ns or timesteps of up to 10 ns left the step after an output change unable to
+converge.
 
 Repeated runs
 -------------
 
-Every figure below is from the schematic, run twice with ``signoff sim`` (``-j 1``, one
-ngspice thread, fixed seed) on the same commit.
+Each row below was run twice on the schematic with ``signoff sim signoff/akamux.toml settle
+--corner CORNER --at temp=TEMP -j 1`` and ``signoff sim signoff/akamux.toml scan --corner
+CORNER -j 1``, one ngspice thread and a fixed seed. Every run finished, and the two runs of
+each row gave the same figures to the digits that ``meas`` keeps (10 ps for the settling
+times) and the same number of timepoints. The rising step at -40 C at every corner, and at
+slow and 27 C, had not settled 8 us after the edge, and at slow the pad read 410 mV above
+channel 3 at ready. Both come from the analog core of that commit, not from the logic.
+
++--------+--------+----------+----------------+----------+----------+-----------+
+| Bench  | Corner | Temp (C) | Figure         | Run 1    | Run 2    | Identical |
++========+========+==========+================+==========+==========+===========+
+| settle | typ    | -40      | settle_rise_us | 7.91269  | 7.91269  | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| settle | typ    | -40      | settle_fall_us | 0.38382  | 0.38382  | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| settle | typ    | -40      | final_rise_v   | 0.881752 | 0.881752 | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| settle | typ    | -40      | final_fall_v   | 0.199919 | 0.199919 | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| settle | typ    | 27       | settle_rise_us | 2.01858  | 2.01858  | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| settle | typ    | 27       | settle_fall_us | 0.51619  | 0.51619  | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| settle | typ    | 27       | final_rise_v   | 1.399882 | 1.399882 | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| settle | typ    | 27       | final_fall_v   | 0.199878 | 0.199878 | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| settle | typ    | 125      | settle_rise_us | 0.61464  | 0.61464  | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| settle | typ    | 125      | settle_fall_us | 0.55322  | 0.55322  | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| settle | typ    | 125      | final_rise_v   | 1.399289 | 1.399289 | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| settle | typ    | 125      | final_fall_v   | 0.199305 | 0.199305 | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| settle | slow   | -40      | settle_rise_us | 7.94864  | 7.94864  | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| settle | slow   | -40      | settle_fall_us | 0.58399  | 0.58399  | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| settle | slow   | -40      | final_rise_v   | 0.828759 | 0.828759 | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| settle | slow   | -40      | final_fall_v   | 0.199940 | 0.199940 | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| settle | slow   | 27       | settle_rise_us | 7.94684  | 7.94684  | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| settle | slow   | 27       | settle_fall_us | 0.49237  | 0.49237  | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| settle | slow   | 27       | final_rise_v   | 1.737942 | 1.737942 | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| settle | slow   | 27       | final_fall_v   | 0.199909 | 0.199909 | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| settle | slow   | 125      | settle_rise_us | 0.74924  | 0.74924  | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| settle | slow   | 125      | settle_fall_us | 0.62935  | 0.62935  | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| settle | slow   | 125      | final_rise_v   | 1.399630 | 1.399630 | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| settle | slow   | 125      | final_fall_v   | 0.199634 | 0.199634 | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| settle | fast   | -40      | settle_rise_us | 7.95261  | 7.95261  | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| settle | fast   | -40      | settle_fall_us | 0.53829  | 0.53829  | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| settle | fast   | -40      | final_rise_v   | 1.661898 | 1.661898 | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| settle | fast   | -40      | final_fall_v   | 0.199883 | 0.199883 | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| settle | fast   | 27       | settle_rise_us | 0.86235  | 0.86235  | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| settle | fast   | 27       | settle_fall_us | 0.44558  | 0.44558  | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| settle | fast   | 27       | final_rise_v   | 1.399837 | 1.399837 | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| settle | fast   | 27       | final_fall_v   | 0.199832 | 0.199832 | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| settle | fast   | 125      | settle_rise_us | 0.55730  | 0.55730  | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| settle | fast   | 125      | settle_fall_us | 0.51840  | 0.51840  | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| settle | fast   | 125      | final_rise_v   | 1.398603 | 1.398603 | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| settle | fast   | 125      | final_fall_v   | 0.198651 | 0.198651 | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| scan   | typ    |          | worst_error_mv | -0.1221  | -0.1221  | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| scan   | slow   |          | worst_error_mv | 410.3350 | 410.3350 | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+
+| scan   | fast   |          | worst_error_mv | -1.3960  | -1.3960  | yes       |
++--------+--------+----------+----------------+----------+----------+-----------+

@@ -12,8 +12,8 @@ ainputs [clk rst_n en sel2 sel1 sel0] [clk_d rst_n_d en_d sel2_d sel1_d sel0_d] 
 
 * output bridges
 * Each edge is the driving cell's transition into the core buffer and an estimated
-* 100 fF of wiring to the shifters. Edges under 0.1 ns left ngspice unable to converge
-* on the step after an output change at the fast corner.
+* 100 fF of wiring to the shifters. Edges of 0.1 ns and less left ngspice
+* unable to converge on the step after an output change.
 .model ctrl_out_ch0 dac_bridge out_low=0 out_high={vdd_core} out_undef={0.5*vdd_core} t_rise=718.3p t_fall=537.3p
 aout_ch0 [ch0_d] [ch0] ctrl_out_ch0
 .model ctrl_out_ch1 dac_bridge out_low=0 out_high={vdd_core} out_undef={0.5*vdd_core} t_rise=719.4p t_fall=538.2p

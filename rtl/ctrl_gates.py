@@ -293,9 +293,9 @@ def write_netlist(module, cells, out):
                  f"[{' '.join(digital[bit] for bit in input_bits)}] ctrl_in")
 
     lines += ["", "* output bridges",
-              f"* Each edge is the driving cell's transition into the core buffer and an estimated",
-              f"* {OUTPUT_WIRE_PF * 1e3:.0f} fF of wiring to the shifters. Edges under 0.1 ns left ngspice unable to converge",
-              "* on the step after an output change at the fast corner."]
+              "* Each edge is the driving cell's transition into the core buffer and an estimated",
+              f"* {OUTPUT_WIRE_PF * 1e3:.0f} fF of wiring to the shifters. Edges of 0.1 ns and less left ngspice",
+              "* unable to converge on the step after an output change."]
     drivers = {}
     for instance_name, instance in module["cells"].items():
         for pin, bits in instance["connections"].items():
