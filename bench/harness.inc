@@ -8,9 +8,11 @@
 .include netlist/core.spice
 .include netlist/ctrl.spice
 
-* supplies and the reference current, sunk by the bench over an estimated 1 pF of wiring
+* supplies and the reference current, sunk by the bench with a 0.1 V compliance knee over
+* an estimated 1 pF of wiring
 vvddio vddio 0 pwl(0 0 10u {vdd})
-iiref iref 0 pwl(0 0 10u 10u)
+vrampref rampref 0 pwl(0 0 10u 1)
+biref iref 0 i = 10u * v(rampref) * tanh(v(iref) / 0.1)
 ciref iref 0 1p
 
 * control clock

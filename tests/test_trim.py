@@ -111,3 +111,29 @@ def test_measure_value_missing_or_garbled_fails():
         measure_value(["seg3 = failed"], "seg3")
     with pytest.raises(BenchError):
         measure_value(["seg3 = 1.0e-3x"], "seg3")
+
+
+from trim.offset import MAX_STEPS, retried  # noqa: E402
+
+
+def test_a_stopped_transient_is_repeated_with_smaller_steps(tmp_path):
+    tried = []
+
+    def step(env, workdir, max_step):
+        tried.append(max_step)
+        (workdir / "search.log").write_text(max_step)
+        if len(tried) < len(MAX_STEPS):
+            raise BenchError("stopped")
+        return max_step
+
+    assert retried(step, {}, tmp_path) == MAX_STEPS[-1]
+    assert tried == list(MAX_STEPS)
+    assert (tmp_path / f"search.{MAX_STEPS[0]}.stopped").read_text() == MAX_STEPS[0]
+
+
+def test_a_run_that_stops_at_every_step_fails(tmp_path):
+    def step(env, workdir, max_step):
+        raise BenchError("stopped")
+
+    with pytest.raises(BenchError):
+        retried(step, {}, tmp_path)

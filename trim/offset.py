@@ -272,10 +272,16 @@ def retried(step, *args, **keywords):
     for attempt, max_step in enumerate(MAX_STEPS, 1):
         try:
             return step(*args, max_step, **keywords)
-        except BenchError as error:
-            print(f"offset bench: {step.__name__} with steps up to {max_step}: {error}", file=sys.stderr)
+        except BenchError:
             if attempt == len(MAX_STEPS):
                 raise
+            # the stopped attempt's log stays beside the run's own
+            for name in ("search", "measure", "reference"):
+                log = Path(args[1]) / f"{name}.log"
+                if log.exists():
+                    log.replace(log.with_suffix(f".{max_step}.stopped"))
+            print(f"offset bench: {step.__name__} stopped with steps up to {max_step}; "
+                  f"repeated with steps up to {MAX_STEPS[attempt]}", file=sys.stderr)
 
 
 def main():
