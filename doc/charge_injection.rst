@@ -24,7 +24,8 @@ point into the macro. ``make charge`` runs it outside CI, at typ and 27 C only.
 +----------------------------+--------------------+--------------------+
 
 The figures come from the schematic, in the run ``signoff sim bench/charge.toml charge
---corner typ --at temp=27``. The charge on the selected channel is that of about 0.12 pF
+--corner typ --at temp=27``, with the core before its repair (input pair 150 um x 4 um; the
+repaired pair is 110.8 um x 3 um, so its share of the input capacitance is smaller). The charge on the selected channel is that of about 0.12 pF
 moved through 1.2 V, so it is set by the capacitance at the mux output and the buffer input.
 The settled currents at the end of each window were 0.04 pA from channel 1 into the macro
 and 2.8 pA from the macro into channel 0. Other corners and temperatures have not been run.

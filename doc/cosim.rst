@@ -72,9 +72,16 @@ Each row below was run twice on the schematic with ``signoff sim signoff/akamux.
 --corner CORNER --at temp=TEMP -j 1`` and ``signoff sim signoff/akamux.toml scan --corner
 CORNER -j 1``, one ngspice thread and a fixed seed. Every run finished, and the two runs of
 each row gave the same figures to the digits that ``meas`` keeps (10 ps for the settling
-times) and the same number of timepoints. The rising step at -40 C at every corner, and at
-slow and 27 C, had not settled 8 us after the edge, and at slow the pad read 410 mV above
-channel 3 at ready. Both come from the analog core of that commit, not from the logic.
+times) and the same number of timepoints. These runs used the core before its repair (fold
+sinks at 20 uA with diode clamps on the fold nodes). The rising step at -40 C at every
+corner, and at slow and 27 C, had not settled 8 us after the edge, and at slow the pad read
+410 mV above channel 3 at ready. Both come from that core, not from the logic, and are
+described in doc/failures.rst.
+
+The repaired core with the same logic was run once for each of these rows: settle and scan
+at slow and settle at fast with ``signoff sim`` (settling 0.55 us to 0.57 us at slow and
+0.50 us to 0.55 us at fast, scan -0.19 mV at slow), and every row in the CI run named in
+README.md. Those runs were not repeated a second time.
 
 +--------+--------+----------+----------------+----------+----------+-----------+
 | Bench  | Corner | Temp (C) | Figure         | Run 1    | Run 2    | Identical |
