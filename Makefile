@@ -17,7 +17,7 @@ all: scan
 scan: venv spiceinit
 	signoff sim signoff/akamux.toml scan --corner typ
 
-test: venv spiceinit ctrl-vvp ctrl-netlist layout
+test: venv spiceinit ctrl-netlist layout
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) size-check
 	$(MAKE) rules
@@ -70,7 +70,7 @@ blocks: build/spice/.spiceinit
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 .PHONY: crossings
-crossings: venv spiceinit ctrl-vvp
+crossings: venv spiceinit
 	signoff sim bench/crossings.toml headroom loop core_step iso startup --out build/crossings
 
 # drawn core: the kit's PCells through KLayout's Python, placed and wired by gdstk

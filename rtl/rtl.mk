@@ -38,9 +38,3 @@ ctrl-logic: build/spice/.spiceinit
 	! grep -E 'failed|Error|Unable to open' build/blocks/ctrl_logic.log
 	grep -E '_(ns|v) += ' build/blocks/ctrl_logic.log
 
-# compiled logic for the d_cosim deck that still runs it (bench/iso.sp)
-.PHONY: ctrl-vvp
-ctrl-vvp: build/ctrl.vvp
-build/ctrl.vvp: rtl/ctrl.sv
-	mkdir -p $(@D)
-	$(IVERILOG) -g2012 -s ctrl -o $@ $<
