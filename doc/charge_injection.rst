@@ -17,14 +17,15 @@ point into the macro. ``make charge`` runs it outside CI, at typ and 27 C only.
 | Switch                     | Selected channel   | Released channel   |
 +============================+====================+====================+
 | channel 0 to 1 (0.2 V to   | channel 1,         | channel 0,         |
-| 1.4 V)                     | 139.33 fC          | 6.68 fC            |
+| 1.4 V)                     | 641.20 fC          | 6.63 fC            |
 +----------------------------+--------------------+--------------------+
 | channel 1 to 0 (1.4 V to   | channel 0,         | channel 1,         |
-| 0.2 V)                     | -161.48 fC         | 5.35 fC            |
+| 0.2 V)                     | -651.56 fC         | 5.34 fC            |
 +----------------------------+--------------------+--------------------+
 
-The figures come from the schematic, in the run ``signoff sim bench/charge.toml charge
---corner typ --at temp=27``. The charge on the selected channel is that of about 0.12 pF
-moved through 1.2 V, so it is set by the capacitance at the mux output and the buffer input.
-The settled currents at the end of each window were 0.04 pA from channel 1 into the macro
-and 2.8 pA from the macro into channel 0. Other corners and temperatures have not been run.
+The figures come from the schematic, with the core extracted from its layout, in the run
+``signoff sim bench/charge.toml charge --corner typ --at temp=27``. The charge on the
+selected channel is that of about 0.54 pF moved through 1.2 V, so it is set by the
+capacitance at the mux output and the buffer input. The settled currents at the end of each
+window were 0.04 pA from channel 1 into the macro and 2.8 pA from the macro into channel 0.
+Other corners and temperatures have not been run.

@@ -9,7 +9,8 @@ Yosys on ``rtl/ctrl.sv`` (``read_slang``, ``synth``, then ``dfflibmap`` and ``ab
 the cell's Liberty function, and each ``sg13g2_dfrbpq_1`` a ``d_dff`` cleared by its
 ``RESET_B``. Delays are read from the same library at 0.1 ns input slew and the load that
 the cell drives here (fanout pins plus 5 fF of wire). The typical library serves every
-corner, because the logic's timing enters no analog figure; the flow's slack rows judge it.
+corner, because the logic's timing enters no analog figure. The flow's slack rows judge that
+timing.
 
 The pins reach the gates through ``adc_bridge`` at one threshold, half of vdd_core, so that
 a slow input never passes through x. Each output leaves through a ``dac_bridge`` whose edge
@@ -61,99 +62,99 @@ The XSPICE gates keep their state in ngspice's event queue, which ngspice backs 
 every rejected step, so there is no second time base left to reverse.
 
 Two faults of the new set-up were found and mended on the way, and the failure notes give
-both: a 5 fF capacitor on the clock pin held every timestep near 1.7 ns, and output edges
-under 0.1 ns or timesteps of up to 10 ns left the step after an output change unable to
+both. A 5 fF capacitor on the clock pin held every timestep near 1.7 ns, and output edges of
+0.1 ns and less, or timesteps of up to 10 ns, left the step after an output change unable to
 converge.
 
 Repeated runs
 -------------
 
-Each row below was run twice on the schematic with ``signoff sim signoff/akamux.toml settle
---corner CORNER --at temp=TEMP -j 1`` and ``signoff sim signoff/akamux.toml scan --corner
-CORNER -j 1``, one ngspice thread and a fixed seed. Every run finished, and the two runs of
-each row gave the same figures to the digits that ``meas`` keeps (10 ps for the settling
-times) and the same number of timepoints. The rising step at -40 C at every corner, and at
-slow and 27 C, had not settled 8 us after the edge, and at slow the pad read 410 mV above
-channel 3 at ready. Both come from the analog core of that commit, not from the logic.
+Each row below was run twice with ``signoff sim signoff/akamux.toml settle --corner CORNER
+--at temp=TEMP -j 1`` and ``signoff sim signoff/akamux.toml scan --corner CORNER -j 1``, on
+one ngspice thread with a fixed seed. The figures come from the schematic, with the core
+extracted from its layout. Every run finished, and the two runs of each row gave the same
+figures to the digits that ``meas`` keeps (10 ps for the settling times) and the same number
+of timepoints. An earlier pair of runs of the same rows, on the schematic core before its
+repair, also finished and repeated at every row.
 
 +--------+--------+----------+----------------+----------+----------+-----------+
 | Bench  | Corner | Temp (C) | Figure         | Run 1    | Run 2    | Identical |
 +========+========+==========+================+==========+==========+===========+
-| settle | typ    | -40      | settle_rise_us | 7.91269  | 7.91269  | yes       |
+| settle | typ    | -40      | settle_rise_us | 0.53278  | 0.53278  | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | typ    | -40      | settle_fall_us | 0.38382  | 0.38382  | yes       |
+| settle | typ    | -40      | settle_fall_us | 0.49467  | 0.49467  | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | typ    | -40      | final_rise_v   | 0.881752 | 0.881752 | yes       |
+| settle | typ    | -40      | final_rise_v   | 1.399731 | 1.399731 | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | typ    | -40      | final_fall_v   | 0.199919 | 0.199919 | yes       |
+| settle | typ    | -40      | final_fall_v   | 0.199726 | 0.199726 | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | typ    | 27       | settle_rise_us | 2.01858  | 2.01858  | yes       |
+| settle | typ    | 27       | settle_rise_us | 0.55059  | 0.55059  | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | typ    | 27       | settle_fall_us | 0.51619  | 0.51619  | yes       |
+| settle | typ    | 27       | settle_fall_us | 0.51230  | 0.51230  | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | typ    | 27       | final_rise_v   | 1.399882 | 1.399882 | yes       |
+| settle | typ    | 27       | final_rise_v   | 1.399724 | 1.399724 | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | typ    | 27       | final_fall_v   | 0.199878 | 0.199878 | yes       |
+| settle | typ    | 27       | final_fall_v   | 0.199722 | 0.199722 | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | typ    | 125      | settle_rise_us | 0.61464  | 0.61464  | yes       |
+| settle | typ    | 125      | settle_rise_us | 0.57944  | 0.57944  | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | typ    | 125      | settle_fall_us | 0.55322  | 0.55322  | yes       |
+| settle | typ    | 125      | settle_fall_us | 0.54229  | 0.54229  | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | typ    | 125      | final_rise_v   | 1.399289 | 1.399289 | yes       |
+| settle | typ    | 125      | final_rise_v   | 1.399712 | 1.399712 | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | typ    | 125      | final_fall_v   | 0.199305 | 0.199305 | yes       |
+| settle | typ    | 125      | final_fall_v   | 0.199715 | 0.199715 | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | slow   | -40      | settle_rise_us | 7.94864  | 7.94864  | yes       |
+| settle | slow   | -40      | settle_rise_us | 0.55936  | 0.55936  | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | slow   | -40      | settle_fall_us | 0.58399  | 0.58399  | yes       |
+| settle | slow   | -40      | settle_fall_us | 0.52199  | 0.52199  | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | slow   | -40      | final_rise_v   | 0.828759 | 0.828759 | yes       |
+| settle | slow   | -40      | final_rise_v   | 1.399810 | 1.399810 | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | slow   | -40      | final_fall_v   | 0.199940 | 0.199940 | yes       |
+| settle | slow   | -40      | final_fall_v   | 0.199809 | 0.199809 | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | slow   | 27       | settle_rise_us | 7.94684  | 7.94684  | yes       |
+| settle | slow   | 27       | settle_rise_us | 0.57210  | 0.57210  | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | slow   | 27       | settle_fall_us | 0.49237  | 0.49237  | yes       |
+| settle | slow   | 27       | settle_fall_us | 0.48594  | 0.48594  | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | slow   | 27       | final_rise_v   | 1.737942 | 1.737942 | yes       |
+| settle | slow   | 27       | final_rise_v   | 1.399803 | 1.399803 | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | slow   | 27       | final_fall_v   | 0.199909 | 0.199909 | yes       |
+| settle | slow   | 27       | final_fall_v   | 0.199803 | 0.199803 | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | slow   | 125      | settle_rise_us | 0.74924  | 0.74924  | yes       |
+| settle | slow   | 125      | settle_rise_us | 0.54690  | 0.54690  | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | slow   | 125      | settle_fall_us | 0.62935  | 0.62935  | yes       |
+| settle | slow   | 125      | settle_fall_us | 0.51440  | 0.51440  | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | slow   | 125      | final_rise_v   | 1.399630 | 1.399630 | yes       |
+| settle | slow   | 125      | final_rise_v   | 1.399789 | 1.399789 | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | slow   | 125      | final_fall_v   | 0.199634 | 0.199634 | yes       |
+| settle | slow   | 125      | final_fall_v   | 0.199793 | 0.199793 | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | fast   | -40      | settle_rise_us | 7.95261  | 7.95261  | yes       |
+| settle | fast   | -40      | settle_rise_us | 0.49904  | 0.49904  | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | fast   | -40      | settle_fall_us | 0.53829  | 0.53829  | yes       |
+| settle | fast   | -40      | settle_fall_us | 0.45815  | 0.45815  | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | fast   | -40      | final_rise_v   | 1.661898 | 1.661898 | yes       |
+| settle | fast   | -40      | final_rise_v   | 1.399571 | 1.399571 | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | fast   | -40      | final_fall_v   | 0.199883 | 0.199883 | yes       |
+| settle | fast   | -40      | final_fall_v   | 0.199560 | 0.199560 | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | fast   | 27       | settle_rise_us | 0.86235  | 0.86235  | yes       |
+| settle | fast   | 27       | settle_rise_us | 0.51722  | 0.51722  | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | fast   | 27       | settle_fall_us | 0.44558  | 0.44558  | yes       |
+| settle | fast   | 27       | settle_fall_us | 0.47609  | 0.47609  | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | fast   | 27       | final_rise_v   | 1.399837 | 1.399837 | yes       |
+| settle | fast   | 27       | final_rise_v   | 1.399566 | 1.399566 | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | fast   | 27       | final_fall_v   | 0.199832 | 0.199832 | yes       |
+| settle | fast   | 27       | final_fall_v   | 0.199559 | 0.199559 | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | fast   | 125      | settle_rise_us | 0.55730  | 0.55730  | yes       |
+| settle | fast   | 125      | settle_rise_us | 0.54527  | 0.54527  | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | fast   | 125      | settle_fall_us | 0.51840  | 0.51840  | yes       |
+| settle | fast   | 125      | settle_fall_us | 0.50512  | 0.50512  | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | fast   | 125      | final_rise_v   | 1.398603 | 1.398603 | yes       |
+| settle | fast   | 125      | final_rise_v   | 1.399573 | 1.399573 | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | fast   | 125      | final_fall_v   | 0.198651 | 0.198651 | yes       |
+| settle | fast   | 125      | final_fall_v   | 0.199573 | 0.199573 | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| scan   | typ    |          | worst_error_mv | -0.1221  | -0.1221  | yes       |
+| scan   | typ    |          | worst_error_mv | -0.2791  | -0.2791  | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| scan   | slow   |          | worst_error_mv | 410.3350 | 410.3350 | yes       |
+| scan   | slow   |          | worst_error_mv | -0.1934  | -0.1934  | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| scan   | fast   |          | worst_error_mv | -1.3960  | -1.3960  | yes       |
+| scan   | fast   |          | worst_error_mv | -0.4284  | -0.4284  | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
