@@ -124,8 +124,12 @@ schematic netlists at the corners named, run on 2026-12-25.
 |     |          |                                          | transient. The offset bench takes at     |                                             |
 |     |          |                                          | most 20 ns steps.                        |                                             |
 +-----+----------+------------------------------------------+------------------------------------------+---------------------------------------------+
-| R15 | medium   | The Icarus shim stopped mixed runs with  | See doc/cosim.rst.                       | settle and scan run twice at every corner;  |
-|     |          | a time reversal.                         |                                          | doc/cosim.rst.                              |
+| R15 | medium   | The Icarus shim stopped mixed runs with  | The control logic acts as XSPICE gates   | settle and scan run twice at every corner   |
+|     |          | a time reversal.                         | typed out from its Yosys netlist on the  | and temperature on the repaired core, every |
+|     |          |                                          | kit's cells, whose state ngspice backs   | run finished with identical figures         |
+|     |          |                                          | up with every rejected step, so no       | (doc/cosim.rst); every whole-circuit row in |
+|     |          |                                          | second time base is left to reverse      | CI.                                         |
+|     |          |                                          | (doc/cosim.rst).                         |                                             |
 +-----+----------+------------------------------------------+------------------------------------------+---------------------------------------------+
 | R16 | medium   | The transient isolation figure (151 dB)  | AC run from an off sense point to the    | iso stretch row: 59.5 dB (typ), 60.0 dB     |
 |     |          | was numerical.                           | pad at 10 MHz with the select lines at   | (slow), 58.6 dB (fast) with the estimate    |
@@ -143,8 +147,11 @@ schematic netlists at the corners named, run on 2026-12-25.
 |     |          |                                          | gm/ID 17.5 at ff and 125 C with L 0.6    |                                             |
 |     |          |                                          | um.                                      |                                             |
 +-----+----------+------------------------------------------+------------------------------------------+---------------------------------------------+
-| R19 | medium   | ready rose 2 us after enable, before the | ready 4 us after enable and 2 us after a | rtl/ctrl_tb.sv checks both counts; scan     |
-|     |          | first channel had settled.               | channel change.                          | reads at the rising edge of ready.          |
+| R19 | medium   | ready rose 2 us after enable, before the | ready 4 us after enable and 2 us after a | rtl/ctrl_tb.sv checks both counts in        |
+|     |          | first channel had settled.               | channel change.                          | Icarus; scan reads every channel at the     |
+|     |          |                                          |                                          | rising edge of ready, the first straight    |
+|     |          |                                          |                                          | after enable (function rows met at every    |
+|     |          |                                          |                                          | corner in CI).                              |
 +-----+----------+------------------------------------------+------------------------------------------+---------------------------------------------+
 | R20 | low      | A -10 dB open-loop supply path passed a  | The psrr bench prints the open-loop path | psrr 51.7 dB to 52.0 dB, supply_path_db     |
 |     |          | 39 dB design.                            | from vddio to the pad at 100 kHz         | -17.3 dB to -23.4 dB at every corner and    |
