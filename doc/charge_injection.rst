@@ -27,5 +27,5 @@ The figures come from the schematic, with the core extracted from its layout, in
 ``signoff sim bench/charge.toml charge --corner typ --at temp=27``. The charge on the
 selected channel is that of about 0.54 pF moved through 1.2 V, so it is set by the
 capacitance at the mux output and the buffer input. The settled currents at the end of each
-window were 0.04 pA from channel 1 into the macro and 2.8 pA from the macro into channel 0.
+window were 0.06 pA from channel 1 into the macro and 2.8 pA from the macro into channel 0.
 Other corners and temperatures have not been run.

@@ -80,9 +80,9 @@ repair, also finished and repeated at every row.
 +--------+--------+----------+----------------+----------+----------+-----------+
 | Bench  | Corner | Temp (C) | Figure         | Run 1    | Run 2    | Identical |
 +========+========+==========+================+==========+==========+===========+
-| settle | typ    | -40      | settle_rise_us | 0.53278  | 0.53278  | yes       |
+| settle | typ    | -40      | settle_rise_us | 0.53272  | 0.53272  | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | typ    | -40      | settle_fall_us | 0.49467  | 0.49467  | yes       |
+| settle | typ    | -40      | settle_fall_us | 0.49420  | 0.49420  | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
 | settle | typ    | -40      | final_rise_v   | 1.399731 | 1.399731 | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
@@ -104,9 +104,9 @@ repair, also finished and repeated at every row.
 +--------+--------+----------+----------------+----------+----------+-----------+
 | settle | typ    | 125      | final_fall_v   | 0.199715 | 0.199715 | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | slow   | -40      | settle_rise_us | 0.55936  | 0.55936  | yes       |
+| settle | slow   | -40      | settle_rise_us | 0.55977  | 0.55977  | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | slow   | -40      | settle_fall_us | 0.52199  | 0.52199  | yes       |
+| settle | slow   | -40      | settle_fall_us | 0.52085  | 0.52085  | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
 | settle | slow   | -40      | final_rise_v   | 1.399810 | 1.399810 | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
@@ -114,7 +114,7 @@ repair, also finished and repeated at every row.
 +--------+--------+----------+----------------+----------+----------+-----------+
 | settle | slow   | 27       | settle_rise_us | 0.57210  | 0.57210  | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | slow   | 27       | settle_fall_us | 0.48594  | 0.48594  | yes       |
+| settle | slow   | 27       | settle_fall_us | 0.48592  | 0.48592  | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
 | settle | slow   | 27       | final_rise_v   | 1.399803 | 1.399803 | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
@@ -128,17 +128,17 @@ repair, also finished and repeated at every row.
 +--------+--------+----------+----------------+----------+----------+-----------+
 | settle | slow   | 125      | final_fall_v   | 0.199793 | 0.199793 | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | fast   | -40      | settle_rise_us | 0.49904  | 0.49904  | yes       |
+| settle | fast   | -40      | settle_rise_us | 0.49869  | 0.49869  | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | fast   | -40      | settle_fall_us | 0.45815  | 0.45815  | yes       |
+| settle | fast   | -40      | settle_fall_us | 0.45724  | 0.45724  | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
 | settle | fast   | -40      | final_rise_v   | 1.399571 | 1.399571 | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
 | settle | fast   | -40      | final_fall_v   | 0.199560 | 0.199560 | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | fast   | 27       | settle_rise_us | 0.51722  | 0.51722  | yes       |
+| settle | fast   | 27       | settle_rise_us | 0.51716  | 0.51716  | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
-| settle | fast   | 27       | settle_fall_us | 0.47609  | 0.47609  | yes       |
+| settle | fast   | 27       | settle_fall_us | 0.47598  | 0.47598  | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
 | settle | fast   | 27       | final_rise_v   | 1.399566 | 1.399566 | yes       |
 +--------+--------+----------+----------------+----------+----------+-----------+
