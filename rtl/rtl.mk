@@ -12,22 +12,24 @@ build/ctrl.spice build/ctrl_gates.v &: rtl/ctrl.sv rtl/ctrl_gates.py
 	mkdir -p build
 	python3 rtl/ctrl_gates.py --out build/ctrl.spice --verilog build/ctrl_gates.v
 
+# runs a compiled bench into the log $(1), which must report no failure and no unknown output
+define run-bench
+	$(VVP) -n $< > $(1)
+	cat $(1)
+	grep -qx 'failures = 0' $(1)
+	grep -qx 'unknown_outputs = 0' $(1)
+endef
+
 # self-checking bench on the source
 ctrl-tb: build/ctrl_tb.vvp
-	$(VVP) -n $< > build/ctrl_tb.log
-	cat build/ctrl_tb.log
-	grep -qx 'failures = 0' build/ctrl_tb.log
-	grep -qx 'unknown_outputs = 0' build/ctrl_tb.log
+	$(call run-bench,build/ctrl_tb.log)
 build/ctrl_tb.vvp: rtl/ctrl.sv rtl/ctrl_tb.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s ctrl_tb -o $@ $^
 
 # the same bench on the synthesised netlist; Icarus cannot read the cells' specify blocks
 ctrl-gates: build/ctrl_gates_tb.vvp
-	$(VVP) -n $< > build/ctrl_gates_tb.log
-	cat build/ctrl_gates_tb.log
-	grep -qx 'failures = 0' build/ctrl_gates_tb.log
-	grep -qx 'unknown_outputs = 0' build/ctrl_gates_tb.log
+	$(call run-bench,build/ctrl_gates_tb.log)
 build/ctrl_gates_tb.vvp: build/ctrl_gates.v rtl/ctrl_tb.sv
 	$(IVERILOG) -g2012 -gno-specify -s ctrl_tb -o $@ $^ $(CELL_VERILOG)/sg13g2_stdcell.v $(CELL_VERILOG)/sg13g2_udp.v
 
