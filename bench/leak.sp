@@ -29,7 +29,8 @@ vsel0 sel0_pin 0 0
 
 .control
 save i(vforce)
-tran 10n 60u 0 10n
+* en and sel stay still, so steps of up to 50 ns (decks that move them hold 2 ns, see bench/harness.inc)
+tran 10n 60u 0 50n
 meas tran force0 avg i(vforce) from=28u to=30u
 meas tran force1 avg i(vforce) from=38u to=40u
 meas tran force2 avg i(vforce) from=48u to=50u

@@ -37,7 +37,8 @@ vsel0 sel0_pin 0 0
 
 .control
 save i(vsense0) i(vsense1) i(vsense2) i(vsense3) i(vsense4) i(vsense5) i(vsense6) i(vsense7)
-tran 20n 160u 0 10n
+* en and sel stay still, so steps of up to 50 ns (decks that move them hold 2 ns, see bench/harness.inc)
+tran 20n 160u 0 50n
 meas tran high0 max i(vsense0)
 meas tran low0 min i(vsense0)
 let sense_current_ua = high0 * 1e6

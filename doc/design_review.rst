@@ -118,7 +118,7 @@ schematic netlists at the corners named, run on 2026-12-25.
 |     |          | on.                                      | and the class-AB gates are driven in     | nominal circuit. Figures in README.md.      |
 |     |          |                                          | power-down. The bench's reference sink   |                                             |
 |     |          |                                          | has a 0.1 V compliance knee. The trim    |                                             |
-|     |          |                                          | unit is one 0.3 um x 62.5 um device      |                                             |
+|     |          |                                          | unit is one 0.3 um x 55.5 um device      |                                             |
 |     |          |                                          | instead of five in series, whose 256     |                                             |
 |     |          |                                          | inner nodes stopped the enable           |                                             |
 |     |          |                                          | transient. The offset bench takes at     |                                             |

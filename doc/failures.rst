@@ -129,9 +129,11 @@ Power-up does not converge on some mismatch samples
    operating point with vddio up; that operating point does not converge on five of six
    samples. Third, the enable transient was traced to the trim DAC: each unit was five
    0.3 um x 12.5 um devices in series, whose 256 inner nodes of a few fF moved at 15 V/us as the
-   gate line fell. Fix: each unit is one 0.3 um x 62.5 um device, and the offset bench takes
-   steps of at most 20 ns; a transient that still stops (seen once at the kit's ESD diode) is
-   repeated with 12 ns and then 7 ns steps, and a run that stops at all three fails.
+   gate line fell. Fix: each unit is one 0.3 um x 62.5 um device (later 55.5 um, for the trim
+   range), and the offset bench takes steps of at most 20 ns; a transient that still stops is
+   repeated with 12 ns and then 7 ns steps, and a run that stops at all three fails. In the CI
+   run of commit 1daddf0, 12 searches and 16 measurements of the 180 runs stopped at 20 ns and
+   one measurement again at 12 ns; every run finished.
 
 Off-channel isolation below 60 dB
    The transient isolation bench read 151 dB, an 11 nV swing at the pad against a vntol of
@@ -164,3 +166,19 @@ GBW below 3 MHz at slow and 125 C
    With the repaired core the loop crossed at 2.91 MHz at slow and 125 C. Fix: Cc from
    52 um x 52 um to 50 um x 50 um, giving 3.12 MHz there; the phase margin is 64.2 deg at fast
    and -40 C (loop bench, signoff sim).
+
+CI far over its 30 minutes
+   The clean-clone CI run of commit 1daddf0 took 51 minutes, 35 of them in the 180 offset
+   runs (about 93 s each with eight side by side). Causes: the -40 C and the 125 C run of each
+   sample repeated the same 27 C search; each measurement held every level for 3 us; the
+   startup and leak decks, which move neither en nor sel, kept steps of 10 ns over 160 us and
+   60 us. Fix: a sample's second run reads the search result of its first (the drift runs of
+   a corner likewise share their 27 C reference), keyed on the deck and the netlists so that
+   only identical simulations are shared; 2 us levels (0.5 us ramp, average over 0.3 us,
+   within 6 uV of the 3 us figures on eight typ samples at both temperatures); steps of up to
+   50 ns in startup and leak (startup moved by at most 0.4 nA against its 1 uA limit, leak by
+   less than 0.1 pA; runs of 20 s to 53 s instead of 122 s to 292 s). Eight typ samples at both
+   temperatures took 104 s with eight runs side by side (signoff sim offset --samples 8).
+   With steps of up to 5 ns instead of 2 ns, settle stopped at typ and fast at every
+   temperature (timestep too small after an output edge of the gates), so the decks that move
+   en or sel keep 2 ns.

@@ -58,7 +58,7 @@ Fold sinks (xsink1, xsink2) and mirror sources (xsrc1, xsrc2)
 
 Trim units
    The 64 units (63 binary-weighted and the fixed one), each the trim unit of
-   netlist/trimdac.spice in one diffusion (one 0.3 um x 62.5 um device; a series stack is
+   netlist/trimdac.spice in one diffusion (one 0.3 um x 55.5 um device; a series stack is
    drawn with its gates in a line), sit one to a row in two halves of 32 rows. Row
    positions come in pairs mirrored about the array's centre, and every bit takes whole
    pairs, so every bit has its centroid at the centre. Bit 0 and the fixed unit share the

@@ -126,7 +126,7 @@ def test_a_stopped_transient_is_repeated_with_smaller_steps(tmp_path):
             raise BenchError("stopped")
         return max_step
 
-    assert retried(step, {}, tmp_path) == MAX_STEPS[-1]
+    assert retried(step, {}, tmp_path, log="search") == MAX_STEPS[-1]
     assert tried == list(MAX_STEPS)
     assert (tmp_path / f"search.{MAX_STEPS[0]}.stopped").read_text() == MAX_STEPS[0]
 
@@ -136,4 +136,89 @@ def test_a_run_that_stops_at_every_step_fails(tmp_path):
         raise BenchError("stopped")
 
     with pytest.raises(BenchError):
-        retried(step, {}, tmp_path)
+        retried(step, {}, tmp_path, log="search")
+
+
+def test_only_the_stopped_steps_log_is_kept_as_stopped(tmp_path):
+    (tmp_path / "search.log").write_text("finished search")
+    tried = []
+
+    def step(env, workdir, max_step):
+        tried.append(max_step)
+        (workdir / "measure.log").write_text(max_step)
+        if len(tried) == 1:
+            raise BenchError("stopped")
+        return max_step
+
+    assert retried(step, {}, tmp_path, log="measure") == MAX_STEPS[1]
+    assert (tmp_path / "search.log").read_text() == "finished search"
+    assert not list(tmp_path.glob("search.*.stopped"))
+    assert (tmp_path / f"measure.{MAX_STEPS[0]}.stopped").read_text() == MAX_STEPS[0]
+
+
+from trim.offset import decode_search, encode_search, shared  # noqa: E402
+
+
+def shared_setup(tmp_path, run):
+    netlist = tmp_path / "cells.spice"
+    if not netlist.exists():
+        netlist.write_text(".subckt core a b\n.ends core\n")
+    workdir = tmp_path / run
+    workdir.mkdir()
+    return workdir, {"SIGNOFF_NETLIST": str(netlist)}
+
+
+def test_a_second_run_with_the_same_deck_reads_the_first_result(tmp_path):
+    calls = []
+
+    def compute():
+        calls.append(1)
+        return 31, {32: -0.3, 16: 3.7}
+
+    deck = ["* typ temp=-40 sample 1", ".temp 27", ".option seed=1"]
+    first, env = shared_setup(tmp_path, "typ_temp_-40_sample_1")
+    assert shared(first, env, "search", deck, compute, encode_search, decode_search) == \
+        (31, {32: -0.3, 16: 3.7})
+    second, env = shared_setup(tmp_path, "typ_temp_125_sample_1")
+    other_comment = ["* typ temp=125 sample 1"] + deck[1:]
+    assert shared(second, env, "search", other_comment, compute, encode_search, decode_search) == \
+        (31, {32: -0.3, 16: 3.7})
+    assert len(calls) == 1
+    assert "typ_temp_-40_sample_1" in (second / "search.shared").read_text()
+
+
+def test_another_sample_or_netlist_is_simulated_again(tmp_path):
+    calls = []
+
+    def compute():
+        calls.append(1)
+        return len(calls)
+
+    first, env = shared_setup(tmp_path, "a")
+    assert shared(first, env, "search", [".option seed=1"], compute) == 1
+    second, env = shared_setup(tmp_path, "b")
+    assert shared(second, env, "search", [".option seed=2"], compute) == 2
+    (tmp_path / "cells.spice").write_text(".subckt core a b c\n.ends core\n")
+    third, env = shared_setup(tmp_path, "c")
+    assert shared(third, env, "search", [".option seed=1"], compute) == 3
+
+
+def test_a_failed_run_leaves_nothing_to_share(tmp_path):
+    def stopped():
+        raise BenchError("stopped")
+
+    first, env = shared_setup(tmp_path, "a")
+    with pytest.raises(BenchError):
+        shared(first, env, "search", [".option seed=1"], stopped)
+    second, env = shared_setup(tmp_path, "b")
+    assert shared(second, env, "search", [".option seed=1"], lambda: 7) == 7
+
+
+def test_a_garbled_shared_result_fails(tmp_path):
+    first, env = shared_setup(tmp_path, "a")
+    shared(first, env, "search", [".option seed=1"], lambda: 7)
+    for result in (tmp_path / "shared").glob("*.json"):
+        result.write_text("{garbled")
+    second, env = shared_setup(tmp_path, "b")
+    with pytest.raises(BenchError):
+        shared(second, env, "search", [".option seed=1"], lambda: 7)

@@ -1,12 +1,19 @@
 #!/usr/bin/env python3
 """Offset bench: production trim at 27 C and 3.3 V, then offsets at the run's temperature and supply.
 
-Run by signoff as a command bench. The search steps codes on operating points in one
-ngspice process, so the sample's mismatch stays fixed. The printed figures come from a
-transient that ramps the supplies with the codes on the pins, so every level shifter
-really flips into the state that the code asks for.
+Run by signoff as a command bench. The search steps codes in one transient of one ngspice
+process, so the sample's mismatch stays fixed. The printed figures come from a transient
+that ramps the supplies with the codes on the pins, so every level shifter really flips into
+the state that the code asks for.
+
+A part is trimmed once, at 27 C. The runs of one sample at -40 C and at 125 C therefore get
+the same search deck, and the drift runs of one corner the same 27 C reference deck; the
+first run that reaches such a deck simulates it and the other reads its result (see shared).
 """
 
+import fcntl
+import hashlib
+import json
 import os
 import re
 import subprocess
@@ -26,9 +33,13 @@ SEARCH_VDD_CORE = 1.2
 RAMP_US = 3
 START_US = 8
 STEP_US = 2
-SEGMENT_US = 3
-EDGE_US = 1
-AVERAGE_US = 0.5
+# a measurement segment: the sense level ramps for EDGE_US (the trim pins change at its start),
+# and the offset is averaged over the last AVERAGE_US before SEGMENT_US - EDGE_US after the ramp
+SEGMENT_US = 2
+EDGE_US = 0.5
+AVERAGE_US = 0.3
+# a search step: the new code reaches the pins at its start; averaged over its last SEARCH_AVERAGE_US
+SEARCH_AVERAGE_US = 0.5
 # ngspice stops with a timestep too small at a few points of some samples (the enable edge,
 # a code change, the ESD diodes); a stopped transient is repeated with a smaller maximum step,
 # and a run that stops at every one of these fails
@@ -171,7 +182,7 @@ class Spice:
         self.process.wait()
 
 
-def trim_search(env, workdir, max_step):
+def search_deck(env):
     lines = ["offset trim search at 27 C and 3.3 V"]
     lines += header(env["SIGNOFF_HEADER"], SEARCH_TEMP, SEARCH_VDD, SEARCH_VDD_CORE)
     lines += [f".include {env['SIGNOFF_NETLIST']}", OPTIONS, ""]
@@ -181,8 +192,12 @@ def trim_search(env, workdir, max_step):
     sense = pwl([(0, LEVELS[0]), (START_US - 4, LEVELS[0]), (START_US - 3, SEARCH_LEVEL)])
     lines += macro(trim, SUPPLIES, sense, SELECT)
     lines += [".end"]
+    return lines
+
+
+def trim_search(env, workdir, max_step):
     deck = workdir / "search.sp"
-    deck.write_text("\n".join(lines) + "\n")
+    deck.write_text("\n".join(search_deck(env)) + "\n")
 
     # The whole macro has no operating point that converges (its latches), so the search
     # runs one transient and stops after each code; codes reach the shifters as real edges.
@@ -203,7 +218,7 @@ def trim_search(env, workdir, max_step):
             stops.append(end)
             name = f"step{len(stops)}"
             spice.command("let deviation = v(pad) - v(sense0)")
-            lines = spice.command(f"meas tran {name} avg deviation from={end - AVERAGE_US}u to={end}u")
+            lines = spice.command(f"meas tran {name} avg deviation from={end - SEARCH_AVERAGE_US}u to={end}u")
             return 1000 * measure_value(lines, name)
 
         code, readings = search(measure)
@@ -228,7 +243,7 @@ def schedule(codes):
     return segments, start
 
 
-def measurement(env, workdir, codes, max_step, temp=None, name="measure"):
+def measurement_deck(env, codes, max_step, temp=None):
     segments, stop = schedule(codes)
     lines = ["offset at the run's supply"]
     lines += header(env["SIGNOFF_HEADER"], temp)
@@ -254,6 +269,11 @@ def measurement(env, workdir, codes, max_step, temp=None, name="measure"):
         end = start + SEGMENT_US - EDGE_US
         lines.append(f"meas tran seg{index} avg deviation from={end - AVERAGE_US}u to={end}u")
     lines += [".endc", ".end"]
+    return lines, segments
+
+
+def measurement(env, workdir, codes, max_step, temp=None, name="measure"):
+    lines, segments = measurement_deck(env, codes, max_step, temp)
     deck = workdir / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
 
@@ -268,20 +288,77 @@ def measurement(env, workdir, codes, max_step, temp=None, name="measure"):
             for index, (code, level, _) in enumerate(segments)}
 
 
-def retried(step, *args, **keywords):
+def retried(step, *args, log, **keywords):
+    """step(*args, max_step, **keywords) with each of MAX_STEPS until one finishes.
+
+    log names the file that the step writes in the run folder (args[1]); the log of a stopped
+    attempt stays beside the run's own as LOG.MAX_STEP.stopped.
+    """
     for attempt, max_step in enumerate(MAX_STEPS, 1):
         try:
             return step(*args, max_step, **keywords)
         except BenchError:
             if attempt == len(MAX_STEPS):
                 raise
-            # the stopped attempt's log stays beside the run's own
-            for name in ("search", "measure", "reference"):
-                log = Path(args[1]) / f"{name}.log"
-                if log.exists():
-                    log.replace(log.with_suffix(f".{max_step}.stopped"))
+            written = Path(args[1]) / f"{log}.log"
+            if written.exists():
+                written.replace(written.with_suffix(f".{max_step}.stopped"))
             print(f"offset bench: {step.__name__} stopped with steps up to {max_step}; "
                   f"repeated with steps up to {MAX_STEPS[attempt]}", file=sys.stderr)
+
+
+def shared(workdir, env, kind, deck, compute, encode=lambda result: result,
+           decode=lambda data: data):
+    """compute() once for each deck among the runs of this bench in one signoff run.
+
+    The key is the deck without its comments and with the run's netlist path replaced by the
+    content of that netlist, of netlist/akamux.spice and of this bench's code, so two runs share
+    a result only when they would simulate the same circuit in the same way. The first run holds
+    a lock while it simulates; the other waits for it, then reads its result and records in
+    KIND.shared which run made it. A run that failed writes nothing, so the next one repeats it.
+    """
+    digest = hashlib.sha256()
+    for line in deck:
+        if not line.lstrip().startswith("*"):
+            digest.update(line.replace(env["SIGNOFF_NETLIST"], "$SIGNOFF_NETLIST").encode() + b"\n")
+    for path in (env["SIGNOFF_NETLIST"], ROOT / "netlist" / "akamux.spice", Path(__file__),
+                 ROOT / "trim" / "search.py"):
+        digest.update(Path(path).read_bytes())
+    store = workdir.parent / "shared"
+    store.mkdir(exist_ok=True)
+    key = f"{kind}-{digest.hexdigest()[:24]}"
+    result_file = store / f"{key}.json"
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if result_file.exists():
+            try:
+                data = json.loads(result_file.read_text())
+            except ValueError as error:
+                raise BenchError(f"{result_file}: {error}") from error
+            (workdir / f"{kind}.shared").write_text(f"{kind} result read from the run in {data['run']}\n")
+            return decode(data["result"])
+        result = compute()
+        partial = result_file.with_suffix(".partial")
+        partial.write_text(json.dumps({"run": str(workdir), "result": encode(result)}))
+        partial.replace(result_file)
+        return result
+
+
+def encode_search(result):
+    code, readings = result
+    return {"code": code, "readings": [[trial, value] for trial, value in sorted(readings.items())]}
+
+
+def decode_search(data):
+    return data["code"], {trial: value for trial, value in data["readings"]}
+
+
+def encode_figures(figures):
+    return [[code, level, value] for (code, level), value in sorted(figures.items())]
+
+
+def decode_figures(data):
+    return {(code, level): value for code, level, value in data}
 
 
 def main():
@@ -294,15 +371,21 @@ def main():
         env = environment()
         workdir = Path(env["SIGNOFF_DIR"])
         workdir.mkdir(parents=True, exist_ok=True)
-        code, readings = retried(trim_search, env, workdir)
+        code, readings = shared(workdir, env, "search", search_deck(env),
+                                lambda: retried(trim_search, env, workdir, log="search"),
+                                encode_search, decode_search)
         for trial, value in sorted(readings.items()):
             print(f"search_code_{trial}_mv = {value:.4f}")
         print(f"trim_code = {code}")
         if drift:
-            hot_or_cold = retried(measurement, env, workdir, (code,))
-            reference = retried(measurement, env, workdir, (code,), temp=SEARCH_TEMP, name="reference")
+            hot_or_cold = retried(measurement, env, workdir, (code,), log="measure")
+            reference_deck, _ = measurement_deck(env, (code,), MAX_STEPS[0], temp=SEARCH_TEMP)
+            reference = shared(workdir, env, "reference", reference_deck,
+                               lambda: retried(measurement, env, workdir, (code,), temp=SEARCH_TEMP,
+                                               name="reference", log="reference"),
+                               encode_figures, decode_figures)
         else:
-            figures = retried(measurement, env, workdir, (MID_CODE, code))
+            figures = retried(measurement, env, workdir, (MID_CODE, code), log="measure")
     except (BenchError, TrimError, OSError) as error:
         print(f"offset bench: {error}", file=sys.stderr)
         return 1
