@@ -181,4 +181,5 @@ CI far over its 30 minutes
    temperatures took 104 s with eight runs side by side (signoff sim offset --samples 8).
    With steps of up to 5 ns instead of 2 ns, settle stopped at typ and fast at every
    temperature (timestep too small after an output edge of the gates), so the decks that move
-   en or sel keep 2 ns.
+   en or sel keep 2 ns. The clean-clone CI run of commit 9bbf4b9 then took 1716 s for
+   ``make test``, 20 minutes of it in the offset runs.

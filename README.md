@@ -22,25 +22,24 @@ main figure is an offset of at most 2 mV after a production trim at 27 C and 3.3
 
 ## Results
 
-The figures below come from the CI run of `make test` on a clean clone of commit 1daddf0 on
+The figures below come from the CI run of `make test` on a clean clone of commit 9bbf4b9 on
 2026-12-25 (`signoff run signoff/akamux.toml`, 8 cores). The rows marked "extracted core"
 simulate the drawn core (ota, outstage and trim DAC) from its extracted netlist with the
-other blocks as schematics; every other row simulates the schematics. Rows still open are
-listed with their reasons in signoff/pending. That run ended in SIGNOFF FAIL for two benches
-of the project's own whose decks were then mended: the headroom deck probed devices by their
-schematic names, which the extracted core does not keep, and the clamp_ramp row lacked the
-reason for its fixed supply. Their figures below are from `signoff sim signoff/akamux.toml`
-runs of the mended decks at each corner, and the full CI run was not repeated after the
-change. The run took 51 minutes of wall time (2734 s in the specification rows, most of it
-the 180 offset runs), well above the 30 minutes aimed at. `signoff run signoff/core.toml`
-passes (SIGNOFF PASS: DRC, LVS, extraction, the core step row and the layout fault).
+other blocks as schematics; every other row simulates the schematics. That run ended in
+SIGNOFF OPEN: every row below was met, and the rows still open are those of the model, the
+logic's bench and flow listed with their reasons in signoff/pending. `make test` took
+1716 s of wall time (28.6 minutes, 1612 s of it in the specification rows), against the
+30 minutes aimed at. `signoff run signoff/core.toml` passes (SIGNOFF PASS: DRC, LVS,
+extraction, the core step row and the layout fault). In the offset row, 20 of the 180 runs
+repeated a stopped transient with smaller steps (7 searches and 17 measurements, one of each
+twice); every run finished.
 
 | Row | Limit | typ | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
-| offset_trimmed (mV) | within 2 | -0.16 to 0.22 | -0.10 to 0.37 | -0.27 to 0.09 | extracted core | met, 180 of 180 runs |
-| offset_untrimmed (mV) | within 8 | -2.52 to 1.02 | -2.45 to 1.10 | -2.68 to 0.86 | extracted core | met |
+| offset_trimmed (mV) | within 2 | -0.16 to 0.22 | -0.11 to 0.37 | -0.27 to 0.09 | extracted core | met, 180 of 180 runs |
+| offset_untrimmed (mV) | within 8 | -2.52 to 1.02 | -2.44 to 1.10 | -2.68 to 0.86 | extracted core | met |
 | offset_sigma (mV), own | at most 0.9 | 0.75 to 0.77 | | | extracted core | met, 30 samples |
-| offset_drift (mV), own | within 0.3 | -0.004 to 0.012 | -0.005 to 0.013 | -0.006 to 0.031 | extracted core, no mismatch | met |
+| offset_drift (mV), own | within 0.3 | -0.006 to 0.016 | -0.008 to 0.019 | -0.007 to 0.034 | extracted core, no mismatch | met |
 | psrr (dB) | at least 40 | 51.8 to 51.9 | 51.6 to 51.7 | 51.8 to 51.9 | extracted core | met |
 | settling (us) | at most 2 | 0.53 to 0.58 | 0.55 to 0.57 | 0.50 to 0.55 | extracted core | met |
 | phase_margin (deg) | at least 55 | 67.2 to 69.1 | 70.1 to 72.0 | 63.6 to 65.4 | extracted core | met |
@@ -49,12 +48,12 @@ passes (SIGNOFF PASS: DRC, LVS, extraction, the core step row and the layout fau
 | isolation (dB), stretch | at least 60 | 63.8 | 63.8 | 63.7 | extracted core | met, with a 2.1 fF line-coupling estimate |
 | function_typ (mV) | within 10 | -0.28 | | | extracted core | met |
 | function (mV) | within 10 | -0.28 | -0.19 | -0.43 | extracted core | met |
-| startup (uA) | within 1 | -0.056 to 0.004 | -0.060 to 0.004 | -0.017 to 0.002 | extracted core | met |
+| startup (uA) | within 1 | -0.055 to 0.004 | -0.060 to 0.004 | -0.017 to 0.002 | extracted core | met |
 | core_step (us), own | at most 2 | 0.39 to 0.44 | 0.38 to 0.41 | 0.36 to 0.40 | extracted core | met |
-| headroom (mV), own | at least 50 | 63.8 | 61.9 | 52.7 | schematic | met (signoff sim after the CI run) |
+| headroom (mV), own | at least 50 | 63.8 | 61.9 | 52.7 | schematic | met |
 | hbm_pad (V), own | at most 8 | 5.96 | 6.07 | 6.24 | schematic | met |
 | hbm_vddio (V), own | at most 8 | 4.10 | 4.03 | 4.53 | schematic | met |
-| clamp_ramp (uA), own | at most 10 | 2.62 | 3.15 | 2.57 | schematic | met (signoff sim after the CI run) |
+| clamp_ramp (uA), own | at most 10 | 2.62 | 3.15 | 2.57 | schematic | met |
 
 The whole-circuit rows (settling, function, startup, pad_leakage, supply_current) and the
 offset rows take the core from its extraction through the core cell; the mux, bias, level
