@@ -256,6 +256,7 @@ def spice_number(value_ns):
 
 
 def write_netlist(module, cells, out):
+    """Write the mapped module as XSPICE gates; cells holds its cells and OUTPUT_LOAD."""
     names = node_names(module)
     digital = {bit: f"{name}_d" for bit, name in names.items()}
     loads = {}
@@ -265,7 +266,7 @@ def write_netlist(module, cells, out):
             if pins[pin]["direction"] == "input":
                 for bit in bits:
                     loads[bit] = loads.get(bit, 0.0) + pins[pin]["capacitance"]
-    output_load = read_output_load()
+    output_load = cells[OUTPUT_LOAD]["pins"]["A"]["capacitance"]
     inputs = [(name, port["bits"]) for name, port in module["ports"].items() if port["direction"] == "input"]
     outputs = [(name, port["bits"]) for name, port in module["ports"].items() if port["direction"] == "output"]
     for _, bits in outputs:
@@ -391,11 +392,6 @@ def edge(pin, kind, load):
     return max(lookup(text, INPUT_SLEW_NS, load) for text in arcs_of(pin, kind, None)) / 0.6
 
 
-def read_output_load():
-    cells = read_cells(LIBERTY.read_text(), {OUTPUT_LOAD})
-    return cells[OUTPUT_LOAD]["pins"]["A"]["capacitance"]
-
-
 def main_with(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=ROOT / "netlist" / "ctrl.spice")
@@ -403,7 +399,8 @@ def main_with(argv):
     arguments = parser.parse_args(argv)
 
     module = synthesise(SOURCE, LIBERTY, arguments.verilog)
-    cells = read_cells(LIBERTY.read_text(), {cell["type"] for cell in module["cells"].values()})
+    # the core buffer that each output drives is read with the mapped cells
+    cells = read_cells(LIBERTY.read_text(), {cell["type"] for cell in module["cells"].values()} | {OUTPUT_LOAD})
     write_netlist(module, cells, arguments.out)
     print(f"{len(module['cells'])} cells written to {arguments.out}")
 
