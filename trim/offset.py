@@ -195,9 +195,10 @@ def search_deck(env):
     return lines
 
 
-def trim_search(env, workdir, max_step):
+def trim_search(deck_lines, workdir, max_step):
+    """The search on the deck lines of search_deck; returns the code and every reading."""
     deck = workdir / "search.sp"
-    deck.write_text("\n".join(search_deck(env)) + "\n")
+    deck.write_text("\n".join(deck_lines) + "\n")
 
     # The whole macro has no operating point that converges (its latches), so the search
     # runs one transient and stops after each code; codes reach the shifters as real edges.
@@ -371,8 +372,9 @@ def main():
         env = environment()
         workdir = Path(env["SIGNOFF_DIR"])
         workdir.mkdir(parents=True, exist_ok=True)
-        code, readings = shared(workdir, env, "search", search_deck(env),
-                                lambda: retried(trim_search, env, workdir, log="search"),
+        deck = search_deck(env)
+        code, readings = shared(workdir, env, "search", deck,
+                                lambda: retried(trim_search, deck, workdir, log="search"),
                                 encode_search, decode_search)
         for trial, value in sorted(readings.items()):
             print(f"search_code_{trial}_mv = {value:.4f}")
