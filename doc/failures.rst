@@ -174,12 +174,15 @@ CI far over its 30 minutes
    startup and leak decks, which move neither en nor sel, kept steps of 10 ns over 160 us and
    60 us. Fix: a sample's second run reads the search result of its first (the drift runs of
    a corner likewise share their 27 C reference), keyed on the deck and the netlists so that
-   only identical simulations are shared; 2 us levels (0.5 us ramp, average over 0.3 us,
-   within 6 uV of the 3 us figures on eight typ samples at both temperatures); steps of up to
-   50 ns in startup and leak (startup moved by at most 0.4 nA against its 1 uA limit, leak by
-   less than 0.1 pA; runs of 20 s to 53 s instead of 122 s to 292 s). Eight typ samples at both
-   temperatures took 104 s with eight runs side by side (signoff sim offset --samples 8).
-   With steps of up to 5 ns instead of 2 ns, settle stopped at typ and fast at every
-   temperature (timestep too small after an output edge of the gates), so the decks that move
-   en or sel keep 2 ns. The clean-clone CI run of commit 9bbf4b9 then took 1716 s for
-   ``make test``, 20 minutes of it in the offset runs.
+   only identical simulations are shared; 2 us levels (0.5 us ramp, average over 0.3 us).
+   All figures below are on the extracted core. In ``signoff sim signoff/akamux.toml offset
+   --corner typ --samples 8`` the 2 us levels gave the same codes as the 3 us levels of the
+   1daddf0 CI run and offsets within 6 uV of them at both temperatures; the 16 runs took 104 s
+   with eight side by side. With steps of up to 50 ns, ``signoff sim signoff/akamux.toml
+   startup`` and ``... leak`` at the three corners moved startup by at most 0.4 nA (limit
+   1 uA) and leak by less than 0.1 pA against the 1daddf0 CI run, in runs of 20 s to 53 s
+   instead of 122 s to 292 s. With steps of up to 5 ns instead of 2 ns, ``signoff sim
+   signoff/akamux.toml settle`` stopped at typ and fast at every temperature (timestep too
+   small after an output edge of the gates), so the decks that move en or sel keep 2 ns. The
+   clean-clone CI run of commit 9bbf4b9 then took 1716 s for ``make test``, 20 minutes of it
+   in the offset runs.
