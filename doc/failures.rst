@@ -185,4 +185,5 @@ CI far over its 30 minutes
    signoff/akamux.toml settle`` stopped at typ and fast at every temperature (timestep too
    small after an output edge of the gates), so the decks that move en or sel keep 2 ns. The
    clean-clone CI run of commit 9bbf4b9 then took 1716 s for ``make test``, 20 minutes of it
-   in the offset runs.
+   in the offset runs; that of commit b38e621 took 1573 s for ``make test``, 1449 s of it in
+   the specification rows.

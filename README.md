@@ -22,17 +22,18 @@ main figure is an offset of at most 2 mV after a production trim at 27 C and 3.3
 
 ## Results
 
-The figures below come from the CI run of `make test` on a clean clone of commit 9bbf4b9 on
+The figures below come from the CI run of `make test` on a clean clone of commit b38e621 on
 2026-12-25 (`signoff run signoff/akamux.toml`, 8 cores). The rows marked "extracted core"
 simulate the drawn core (ota, outstage and trim DAC) from its extracted netlist with the
 other blocks as schematics; every other row simulates the schematics. That run ended in
 SIGNOFF OPEN: every row below was met, and the rows still open are those of the model, the
 logic's bench and flow listed with their reasons in signoff/pending. `make test` took
-1716 s of wall time (28.6 minutes, 1612 s of it in the specification rows), against the
+1573 s of wall time (26.2 minutes, 1449 s of it in the specification rows), against the
 30 minutes aimed at. `signoff run signoff/core.toml` passes (SIGNOFF PASS: DRC, LVS,
 extraction, the core step row and the layout fault). In the offset row, 20 of the 180 runs
-repeated a stopped transient with smaller steps (7 searches and 17 measurements, one of each
-twice); every run finished.
+repeated a stopped transient with smaller steps (6 searches and 17 measurements, one
+measurement twice); in the drift row, 2 of the 6 runs did (one search twice, one reference
+measurement once). Every run finished.
 
 | Row | Limit | typ | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
