@@ -133,9 +133,10 @@ schematic netlists at the corners named, run on 2026-12-25.
 +-----+----------+------------------------------------------+------------------------------------------+---------------------------------------------+
 | R16 | medium   | The transient isolation figure (151 dB)  | AC run from an off sense point to the    | iso stretch row: 59.5 dB (typ), 60.0 dB     |
 |     |          | was numerical.                           | pad at 10 MHz with the select lines at   | (slow), 58.6 dB (fast) with the estimate    |
-|     |          |                                          | the shifters' output levels and an       | (signoff sim, schematic); the line coupling |
-|     |          |                                          | estimated 2.1 fF between neighbouring    | sets the figure.                            |
-|     |          |                                          | input lines.                             |                                             |
+|     |          |                                          | the shifters' output levels and an       | (signoff sim, schematic); 63.7 dB to 63.8   |
+|     |          |                                          | estimated 2.1 fF between neighbouring    | dB with the core extracted (CI run named in |
+|     |          |                                          | input lines.                             | README.md). The line coupling sets the      |
+|     |          |                                          |                                          | figure.                                     |
 +-----+----------+------------------------------------------+------------------------------------------+---------------------------------------------+
 | R17 | medium   | The sg13_hv junction model cannot carry  | The kit's diodevdd_4kv and diodevss_4kv  | hbm_pad: 5.96 V to 6.24 V; pad_leakage      |
 |     |          | a 0.67 A discharge, so the pad reached   | beside the grounded-gate clamps, which   | within 27 nA at 125 C and 3.6 V (signoff    |

@@ -143,8 +143,12 @@ Off-channel isolation below 60 dB
    between neighbouring input lines (50 um of Metal2 at 1 um spacing) couples the off channel
    straight into the selected input, which its 10 kOhm source cannot hold. Without that
    coupling the same runs read 170 dB to 180 dB. With the lines 2 um apart (1.04 fF) the fast
-   run, edited by hand, reads 64.7 dB. Open until the input routing is fixed, as the mux is
-   not drawn.
+   run, edited by hand, reads 64.7 dB. Those runs took the core as schematics. In the
+   clean-clone CI run of commit b38e621, with the core extracted from its layout and the same
+   2.1 fF estimate, the bench reads 63.8 dB (typ), 63.8 dB (slow) and 63.7 dB (fast), so the
+   stretch row is met there; that extraction holds 68 fF between the buffer input and the
+   core's other nets, which the schematic core does not have. The line coupling stays an
+   estimate until the mux is drawn.
 
 Rail clamp released during a discharge with a shorter trigger
    A trigger of about 0.65 us (rppd 250 um instead of 385 um) was simulated to widen the
