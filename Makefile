@@ -10,14 +10,14 @@ JOBS ?= 8
 export PDK_ROOT PYTHON_EXE
 export SPICE_USERINIT_DIR := $(CURDIR)/build/spice
 
-.PHONY: all scan test venv spiceinit
+.PHONY: all scan test venv spiceinit model
 all: scan
 
 # whole-circuit channel scan at typical, through the control logic
 scan: venv spiceinit
 	signoff sim signoff/akamux.toml scan --corner typ
 
-test: venv spiceinit ctrl-netlist layout
+test: venv spiceinit ctrl-netlist layout model
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) size-check
 	$(MAKE) rules
@@ -45,6 +45,12 @@ build/spice/.spiceinit:
 	  'osdi $(MODELS)/osdi/r3_cmc.osdi' \
 	  'osdi $(MODELS)/osdi/mosvar.osdi' \
 	  'setcs sourcepath = ( $$sourcepath $(MODELS)/models $(CELLS) )' > $@
+
+# Verilog-A model of mux and buffer
+model: build/model/akamux.osdi
+build/model/akamux.osdi: model/akamux.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
 
 include gmid/gmid.mk
 include rtl/rtl.mk
