@@ -11,7 +11,8 @@ module akamux_buffer(inp, inn, out, enable, trim0, trim1, trim2, trim3, trim4, t
     electrical gate;
 
     parameter real gm1 = 115e-6 from (0:inf);       // S, input pair
-    parameter real isr = 18e-6 from (0:inf);        // A, current that slews the Miller capacitance
+    parameter real isr_rise = 18e-6 from (0:inf);   // A, tail current that slews a rising step
+    parameter real isr_fall = 18e-6 from (0:inf);   // A, tail current that slews a falling step
     parameter real cc = 3.7e-12 from (0:inf);       // F, Miller capacitance
     parameter real a0 = 1e4 from (1:inf);           // open-loop DC gain
     parameter real gm2 = 1e-3 from (0:inf);         // S, output stage
@@ -29,7 +30,7 @@ module akamux_buffer(inp, inn, out, enable, trim0, trim1, trim2, trim3, trim4, t
     parameter real vlogic = 0.02 from (0:inf);      // V, width of the logic thresholds
     parameter real vcore_min = 0.7 from (0:inf);    // V, core-supply detector threshold
 
-    real core, en, code, vd, r1;
+    real core, en, code, vd, isr, r1;
 
     analog begin
         core = `HIGH(V(vdd_core, vss), vcore_min, vlogic);
@@ -45,6 +46,9 @@ module akamux_buffer(inp, inn, out, enable, trim0, trim1, trim2, trim3, trim4, t
         vd = V(inp, inn) + vos - lsb * (code - 32) + ksupply * (V(vddio, vss) - vdd0);
 
         // input pair, slewing at the tail current
+        // Both branches have slope gm1 and no curvature at vd = 0, so the pair's current stays
+        // smooth where the slewing current changes.
+        isr = vd > 0 ? isr_rise : isr_fall;
         I(gate, vss) <+ en * isr * tanh(gm1 * vd / isr);
 
         // first stage load and cascode Miller integrator
