@@ -22,6 +22,7 @@ module akamux_buffer(inp, inn, out, enable, trim0, trim1, trim2, trim3, trim4, t
     parameter real cin = 0.1e-12 from [0:inf);      // F, input to vss
     parameter real cwell = 0.4e-12 from [0:inf);    // F, input to vddio
     parameter real cout = 1e-12 from [0:inf);       // F, pad to vss, output and ESD devices, wiring
+    parameter real csupply = 0.3e-12 from [0:inf);  // F, pad to vddio, output and ESD devices
     parameter real gleak = 1e-12 from [0:inf);      // S, pad in power-down
     parameter real vos = 0.0;                       // V, input offset at trim code 32
     parameter real lsb = 0.25e-3 from [0:inf);      // V, trim step
@@ -60,6 +61,7 @@ module akamux_buffer(inp, inn, out, enable, trim0, trim1, trim2, trim3, trim4, t
         // inverting class-AB output stage, high impedance in power-down
         I(out, vss) <+ en * (imax * tanh(gm2 * V(gate, vss) / imax) + V(out, vss) / rout);
         I(out, vss) <+ ddt(cout * V(out, vss)) + gleak * V(out, vss);
+        I(out, vddio) <+ ddt(csupply * V(out, vddio));
 
         // input capacitance, part of it to the pair's well
         I(inp, vss) <+ ddt(cin * V(inp, vss));

@@ -124,10 +124,10 @@ def loop_deck(env):
 def input_deck(env):
     """Offset at three codes, input capacitance and supply coupling, input held by a source."""
     body = ["vsense inp 0 dc 0.8 ac 0"] + core_lines()
-    control = ["save v(pad) i(vsense)"]
+    control = ["save v(pad) v(iref) v(vddio) i(vsense)"]
     for name, code in (("offset_full", 63), ("offset_zero", 0), ("offset_mid", 32)):
-        control += code_params(code) + ["reset", "op",
-                    f"let {name} = v(pad) - 0.8", f"print {name}"]
+        control += code_params(code) + ["reset", "op", f"let {name} = v(pad) - 0.8", f"print {name}"]
+    control += ["let iref_v = v(vddio) - v(iref)", "print iref_v"]
     control += ["alter vsense acmag=1", "ac lin 1 100k 100k",
                 "let input_c = imag(-i(vsense)) / (2 * pi * 100e3)", "print input_c",
                 "alter vsense acmag=0", "alter vsupply acmag=1", "ac lin 1 100k 100k",
@@ -173,7 +173,9 @@ def pad_deck(env):
     control = ["save i(vpad) i(vmiller)", "ac lin 1 1meg 1meg",
                "let pad_c = imag(-i(vpad)) / (2 * pi * 1e6)",
                "let miller_c = imag(-i(vmiller)) / (2 * pi * 1e6)",
-               "print pad_c miller_c"]
+               "print pad_c miller_c",
+               "alter vpad acmag=0", "alter vsupply acmag=1", "ac lin 1 1meg 1meg",
+               "let pad_supply_c = imag(i(vpad)) / (2 * pi * 1e6)", "print pad_supply_c"]
     return deck(env, "model bench: pad capacitance in power-down", body, control)
 
 
@@ -222,13 +224,15 @@ def parameters(env, workdir):
     output = run("pad", pad_deck(env), workdir)
     cc = printed(output, "miller_c")
     pad_c = printed(output, "pad_c")
-    figures.update({"miller_pf": cc * 1e12, "pad_off_pf": pad_c * 1e12})
+    pad_supply_c = printed(output, "pad_supply_c")
+    figures.update({"miller_pf": cc * 1e12, "pad_off_pf": pad_c * 1e12, "pad_supply_pf": pad_supply_c * 1e12})
 
     output = run("input", input_deck(env), workdir)
     offsets = {name: printed(output, name) for name in ("offset_zero", "offset_mid", "offset_full")}
     input_c = printed(output, "input_c")
     well_c = printed(output, "well_c")
     supply_gain = printed(output, "supply_gain")
+    iref_v = printed(output, "iref_v")
     figures.update({f"{name}_mv": value * 1e3 for name, value in offsets.items()})
 
     run("slew", slew_deck(env), workdir)
@@ -246,22 +250,23 @@ def parameters(env, workdir):
             scale, unit = (1e-3, "kohm") if name == "ron" else (1e12, "pf")
             figures[f"mux_{name}_{unit}_{level:g}v".replace(".", "")] = value * scale
 
-    cout = pad_c - cc
+    cout = pad_c - cc - pad_supply_c
     a0 = loop["a0"]
-    cload = cout + CLOAD + CBONDPAD
+    cload = cout + pad_supply_c + CLOAD + CBONDPAD
     start = fit_buffer(loop["ugf_hz"], loop["pm_deg"], a0, cc, cload, GM2, ROUT)
     gm1, cgate = fit_loop(frequency, gain, a0, cc, cload, GM2, ROUT, start)
     model = {
         "gm1": gm1, "cc": cc, "isr_rise": rise * cc, "isr_fall": fall * cc, "a0": a0, "gm2": GM2, "rout": ROUT,
-        "cgate": cgate, "cin": input_c - well_c, "cwell": well_c, "cout": cout,
+        "cgate": cgate, "cin": input_c - well_c, "cwell": well_c, "cout": cout, "csupply": pad_supply_c,
         "vos": offsets["offset_mid"] + 0.8 / a0, "lsb": (offsets["offset_zero"] - offsets["offset_full"]) / 63,
         "ksupply": supply_gain, "vdd0": float(env["SIGNOFF_VDD"]),
-        "ron": mux["ron"], "cmuxin": mux["cin_on"], "cmuxout": mux["cout_on"], "coff": max(mux["coff"], 0.0),
+        "rref": iref_v / 10e-6, "ron": mux["ron"], "cmuxin": mux["cin_on"], "cmuxout": mux["cout_on"], "coff": max(mux["coff"], 0.0),
     }
     for name, value in model.items():
         if not math.isfinite(value):
             raise BenchError(f"parameter {name} is not a number")
-    for name in ("gm1", "cc", "isr_rise", "isr_fall", "cgate", "cwell", "cout", "lsb", "ron", "cmuxin", "cmuxout"):
+    for name in ("gm1", "cc", "isr_rise", "isr_fall", "cgate", "cwell", "cout", "csupply", "lsb", "ron", "cmuxin",
+                 "cmuxout", "rref"):
         if model[name] <= 0:
             raise BenchError(f"parameter {name} = {model[name]:g} is not positive")
     return model, figures
