@@ -52,6 +52,14 @@ build/model/akamux.osdi: model/akamux.va
 	mkdir -p $(@D)
 	openvaf $< -o $@
 
+# records on the model, outside CI: each runs the model bench at typical for its parameters,
+# then writes its table into doc/model.rst
+MODEL_RUN = build/model/typ
+.PHONY: model-settling model-psrr model-trim-scan
+model-settling model-psrr model-trim-scan: model venv spiceinit
+	signoff sim signoff/akamux.toml model --corner typ --out $(MODEL_RUN) -j 1
+	$(PYTHON) model/records.py $@ --run $(MODEL_RUN)
+
 include gmid/gmid.mk
 include rtl/rtl.mk
 

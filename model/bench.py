@@ -33,7 +33,9 @@ FALL_US = 18.0
 DEAD_US = 0.1
 SOURCE_EDGE_US = 0.001
 STOP_US = FALL_US + 8.2
-MAX_STEPS = ("20n", "10n", "5n")
+# With steps of up to 20 ns the model's rising step at typ settled 19 ns later than with 5 ns
+# or 2 ns, which agree within 1 ns in both runs. A stopped transient is repeated with smaller steps.
+MAX_STEPS = ("5n", "3n", "2n")
 OTHER_LEVELS = (0.6, 1.0, 0.35, 1.25, 0.8, 0.5)
 # node pairs of the Miller capacitance in the extracted core and in the schematic outstage
 MILLER_NODES = ({"pad", "fold2"}, {"out", "fold2"})
