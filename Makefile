@@ -48,6 +48,7 @@ build/spice/.spiceinit:
 
 include gmid/gmid.mk
 include rtl/rtl.mk
+include flow/flow.mk
 
 .PHONY: trim-sweep
 trim-sweep: venv spiceinit

@@ -19,6 +19,8 @@ INPUT_SLEW_NS = 0.1
 WIRE_LOAD_PF = 0.005
 OUTPUT_WIRE_PF = 0.1
 OUTPUT_LOAD = "sg13g2_buf_1"
+TIE_HIGH = "sg13g2_tiehi L_HI"
+TIE_LOW = "sg13g2_tielo L_LO"
 INPUT_BRIDGE_DELAY = "100p"
 
 # liberty reading
@@ -218,8 +220,11 @@ def truth_table(function, inputs):
 def synthesise(source, liberty, verilog_out=None):
     with tempfile.TemporaryDirectory() as folder:
         netlist = Path(folder) / "ctrl.json"
+        # Constants become tie cells and aliases are purged, because the flow places this netlist
+        # and routes no constant net.
         script = (f"read_slang {source}; synth -top ctrl -flatten; dfflibmap -liberty {liberty}; "
-                  f"abc -liberty {liberty}; opt_clean; write_json {netlist}")
+                  f"abc -liberty {liberty}; hilomap -singleton -hicell {TIE_HIGH} -locell {TIE_LOW}; "
+                  f"opt_clean -purge; write_json {netlist}")
         if verilog_out:
             script += f"; write_verilog -noattr {verilog_out}"
         done = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
@@ -255,8 +260,36 @@ def spice_number(value_ns):
     return f"{value_ns * 1e3:.1f}p"
 
 
+def untie(module, cells):
+    """Copy of module with each tie cell folded into the constant that it drives."""
+    constants = {}
+    kept = {}
+    for instance_name, instance in module["cells"].items():
+        pins = cells[instance["type"]]["pins"]
+        if any(data["direction"] == "input" for data in pins.values()):
+            kept[instance_name] = instance
+            continue
+        for pin, bits in instance["connections"].items():
+            function = pins[pin]["function"]
+            if function not in ("0", "1"):
+                raise ValueError(f"{instance['type']} has no input and drives {function!r}")
+            constants.update((bit, function) for bit in bits)
+    ports = {bit for port in module["ports"].values() for bit in port["bits"]}
+    if tied_ports := ports & set(constants):
+        raise ValueError(f"a tie cell drives a port directly ({len(tied_ports)} bits)")
+    cells_out = {}
+    for instance_name, instance in kept.items():
+        connections = {pin: [constants.get(bit, bit) for bit in bits]
+                       for pin, bits in instance["connections"].items()}
+        cells_out[instance_name] = dict(instance, connections=connections)
+    netnames = {name: net for name, net in module["netnames"].items()
+                if not set(net["bits"]) & set(constants)}
+    return dict(module, cells=cells_out, netnames=netnames)
+
+
 def write_netlist(module, cells, out):
     """Write the mapped module as XSPICE gates; cells holds its cells and OUTPUT_LOAD."""
+    module = untie(module, cells)
     names = node_names(module)
     digital = {bit: f"{name}_d" for bit, name in names.items()}
     loads = {}

@@ -100,3 +100,52 @@ def test_xspice_gates_time_the_pins(tmp_path):
         assert 25 < figures[name] < 37
     assert figures["others_max"] == 0.0
     assert figures["on_sum_max"] == pytest.approx(1.2, abs=1e-3)
+
+
+# tie cells, which the flow needs, fold back into constants
+
+TIE_CELLS = {
+    "sg13g2_tiehi": {"pins": {"L_HI": {"direction": "output", "function": "1"}}},
+    "sg13g2_tielo": {"pins": {"L_LO": {"direction": "output", "function": "0"}}},
+    "sg13g2_dfrbpq_1": {"pins": {"D": {"direction": "input"}, "Q": {"direction": "output", "function": "IQ"}}},
+}
+
+
+def tied_module(output_bit=5):
+    return {
+        "ports": {"q": {"direction": "output", "bits": [output_bit]}},
+        "netnames": {"high": {"bits": [7], "hide_name": 0}, "q": {"bits": [output_bit], "hide_name": 0}},
+        "cells": {
+            "tie": {"type": "sg13g2_tiehi", "connections": {"L_HI": [7]}},
+            "low": {"type": "sg13g2_tielo", "connections": {"L_LO": [8]}},
+            "flop": {"type": "sg13g2_dfrbpq_1", "connections": {"D": [7], "Q": [5]}},
+            "other": {"type": "sg13g2_dfrbpq_1", "connections": {"D": [8], "Q": [9]}},
+        },
+    }
+
+
+def test_untie_known_answer():
+    module = ctrl_gates.untie(tied_module(), TIE_CELLS)
+    assert sorted(module["cells"]) == ["flop", "other"]
+    assert module["cells"]["flop"]["connections"]["D"] == ["1"]
+    assert module["cells"]["other"]["connections"]["D"] == ["0"]
+    assert "high" not in module["netnames"]
+
+
+def test_tie_on_a_port_fails():
+    with pytest.raises(ValueError):
+        ctrl_gates.untie(tied_module(output_bit=7), TIE_CELLS)
+
+
+def test_input_free_cell_of_other_function_fails():
+    cells = dict(TIE_CELLS, sg13g2_tiehi={"pins": {"L_HI": {"direction": "output", "function": "IQ"}}})
+    with pytest.raises(ValueError):
+        ctrl_gates.untie(tied_module(), cells)
+
+
+def test_netlist_for_the_flow_has_no_constant(tmp_path):
+    verilog = tmp_path / "ctrl_gates.v"
+    ctrl_gates.main_with(["--out", str(tmp_path / "ctrl.spice"), "--verilog", str(verilog)])
+    text = verilog.read_text()
+    assert not re.search(r"1'[bh][01]|\bassign\b", text)
+    assert "sg13g2_tiehi" in text
