@@ -3,7 +3,7 @@ VVP ?= vvp
 NGSPICE ?= ngspice
 CELL_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: ctrl-netlist ctrl-tb ctrl-gates ctrl-logic
+.PHONY: ctrl-netlist ctrl-tb ctrl-gates ctrl-logic logic
 
 # ctrl on the kit's cells, as XSPICE gates for the whole-circuit decks and as Verilog
 # netlist/ctrl.spice is committed; signoff compares it with the copy built here
@@ -40,3 +40,7 @@ ctrl-logic: build/spice/.spiceinit
 	! grep -E 'failed|Error|Unable to open' build/blocks/ctrl_logic.log
 	grep -E '_(ns|v) += ' build/blocks/ctrl_logic.log
 
+
+# reset test in Icarus and the bench in Verilator around the Verilog-A model, into build/logic
+logic:
+	python3 rtl/logic_bench.py --out build/logic
