@@ -273,6 +273,11 @@ def first_after(times, time):
     return times[index] if index < len(times) else None
 
 
+def worst(errors):
+    """The error of largest magnitude, with its sign; zero for none."""
+    return max(errors, key=abs, default=0.0)
+
+
 def check(waveform, stop_ns=STOP_NS):
     """Count each kind of failure in a waveform of the bench."""
     signals = {name: Signal(*waveform[name]) for name in SIGNALS}
@@ -354,6 +359,7 @@ def check(waveform, stop_ns=STOP_NS):
 
     # ready: 4 us after enable, 2 us after a change, later after a change before the first ready
     ready_rises = ready.rises()
+    pad_errors = []
     starts = sorted(enable_rises + [change for change in select_edges if enable.high(change)])
     for number, start in enumerate(starts):
         end = starts[number + 1] if number + 1 < len(starts) else stop_ns
@@ -382,6 +388,7 @@ def check(waveform, stop_ns=STOP_NS):
                 fail("pad", time, f"ready with {len(on_now)} channels on")
                 continue
             level = signals[f"sense{on_now[0]}"].value(time)
+            pad_errors.append(pad.value(time) - level)
             if abs(pad.value(time) - level) > PAD_TOLERANCE_V:
                 fail("pad", time, f"pad {pad.value(time):.5f} V against ch{on_now[0]} at {level:.5f} V")
 
@@ -412,7 +419,8 @@ def check(waveform, stop_ns=STOP_NS):
         if rise is None or not 0 <= rise - edges[-1] <= EDGE_TOLERANCE_NS:
             fail("release", release, f"enable rose at {rise} ns, not on the edge at {edges[-1]:.1f} ns")
 
-    counted = {"ready_edges": len(ready_rises), "channel_edges": sum(len(channel.rises()) for channel in channels)}
+    counted = {"ready_edges": len(ready_rises), "channel_edges": sum(len(channel.rises()) for channel in channels),
+               "pad_error_mv": worst(pad_errors) * 1e3}
     return failures, counted, notes
 
 
@@ -435,8 +443,8 @@ def main_with(argv):
         print(f"reset_{name}_unknown_outputs = {figures['unknown_outputs']}")
     for name, count in failures.items():
         print(f"{name}_failures = {count}")
-    for name, count in counted.items():
-        print(f"{name} = {count}")
+    for name, value in counted.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"failures = {sum(failures.values()) + sum(figures['failures'] for figures in reset.values())}")
     print(f"unknown_outputs = {sum(figures['unknown_outputs'] for figures in reset.values())}")
     return 0

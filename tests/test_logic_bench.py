@@ -116,7 +116,22 @@ def test_known_run_passes():
 
 def test_known_run_counts_edges():
     _, counted, _ = logic_bench.check(logic_bench.read_waveform(waveform_text(), stop_ns=STOP), stop_ns=STOP)
-    assert counted == {"ready_edges": 2, "channel_edges": 2}
+    assert {name: counted[name] for name in ("ready_edges", "channel_edges")} == {"ready_edges": 2, "channel_edges": 2}
+    assert abs(counted["pad_error_mv"]) < 0.01
+
+
+@pytest.mark.parametrize("offset", [0.0004, -0.0004])
+def test_pad_error_known_answer(offset):
+    def pad(time):
+        return pad_value(PAD, time) + (offset if 7000.0 < time < 9000.0 else 0.0)
+    _, counted, _ = logic_bench.check(logic_bench.read_waveform(waveform_text(pad=pad), stop_ns=STOP), stop_ns=STOP)
+    assert counted["pad_error_mv"] == pytest.approx(offset * 1e3, abs=0.01)
+
+
+@pytest.mark.parametrize("errors, expected", [([0.3, -0.5], -0.5), ([-0.5, 0.3], -0.5), ([0.6, -0.2], 0.6),
+                                              ([-0.2, 0.6], 0.6), ([], 0.0)])
+def test_worst_pad_error_in_both_orders(errors, expected):
+    assert logic_bench.worst(errors) == expected
 
 # a planted violation of each kind
 
