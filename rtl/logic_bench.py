@@ -41,9 +41,9 @@ RELEASE_SHARE = 0.3
 RAIL_SHARE = 0.1
 CHANNELS = 8
 
-# stimulus: (ns, pin, level); each pin moves with a 1 ns edge from the time given
-# Clock edges cross half of vdd_core at 25 ns + k x 50 ns; the pins move half a period away
-# from them except at 14523.5 ns (1 ns before an edge) and 27026.5 ns (2 ns after one).
+# stimulus, (ns, level) for each pin, every change a 1 ns edge from the time given
+# Clock edges cross half of vdd_core at 25 ns + k x 50 ns. The pins move half a period away
+# from them, except sel at 14523.5 ns (crossing 1 ns before an edge) and 27026.5 ns (2 ns after one).
 RESET = [(0, 0), (400, 1), (610, 0), (810, 1), (1140, 0), (1300, 1), (3000, 0), (3200, 1),
          (7600, 0), (7700, 1), (17060, 0), (17200, 1), (22500, 0), (22700, 1)]
 ENABLE = [(0, 0), (1000, 1), (30500, 0), (33500, 1), (40500, 0), (43000, 1)]
