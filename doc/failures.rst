@@ -6,7 +6,9 @@ netlists, simulated on 2026-12-25 in one of three ways: the core (ota, outstage,
 trimdac) alone in unity gain, run by hand at the corner named; the block decks under bench/,
 run by hand; or ``signoff sim signoff/akamux.toml BENCH`` and the CI run of
 ``signoff run signoff/akamux.toml`` for whole-circuit figures. Figures after a fix that still
-stand are the CI run's, as listed in README.md.
+stand are the CI run's, as listed in README.md. The two entries on the control logic's flow
+come from the stock flow run by hand on ctrl, and their figures after the fix from
+``signoff sim signoff/akamux.toml flow``.
 
 Trim DAC step too large
    With five series 0.3 um x 9.5 um devices a unit, the step at 27 C (tt) was 0.32 mV against
@@ -191,3 +193,19 @@ CI far over its 30 minutes
    clean-clone CI run of commit 9bbf4b9 then took 1716 s for ``make test``, 20 minutes of it
    in the offset runs; that of commit b38e621 took 1573 s for ``make test``, 1449 s of it in
    the specification rows.
+
+Flow stopped at the netlist's constant
+   The stock flow on ``build/ctrl_gates.v`` stopped in global routing with DRT-0305 (net
+   ``one_`` of signal type POWER is not routable). Cause: the mapped netlist tied the D pins of
+   the two release-synchroniser registers to 1'h1, which OpenROAD reads as a supply net. Fix:
+   the synthesis of ``rtl/ctrl_gates.py`` puts the kit's tie cells in place of constants and
+   purges aliases, and the XSPICE writer folds the tie cells back into constants, so
+   ``netlist/ctrl.spice`` is unchanged.
+
+Global density rules on the placed logic
+   The kit's minimal KLayout deck found 15 violations on the routed ctrl, one for each global
+   density and fill rule (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2), each
+   over the whole 105.5 um die. Cause: those rules judge a chip's area after its fill, which a
+   small block without fill cannot meet. Fix: the flow runs the deck with
+   ``densityRules=false``, and every other rule of the deck finds nothing (``signoff sim
+   signoff/akamux.toml flow``).

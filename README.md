@@ -81,7 +81,9 @@ Other targets: `make gmid` (curve families into build/gmid), `make size-check`,
 `make trim-sweep` (code sweep of the trim DAC into doc/trim_sweep.rst), `make ctrl-tb`,
 `make ctrl-netlist` (the control logic on the kit's cells, as XSPICE gates and as Verilog),
 `make ctrl-gates` (the logic's testbench on that netlist), `make ctrl-logic` (the gates with
-the level shifters in ngspice), `make charge` (charge injection of a channel switch, see
+the level shifters in ngspice), `make logic` (the logic's bench around the Verilog-A model
+and its reset test, see doc/logic.rst), `make flow` (the stock OpenROAD flow of the logic into
+build/flow), `make charge` (charge injection of a channel switch, see
 doc/charge_injection.rst), `make blocks` (block decks with their own corner lines),
 `make crossings` (each block's shortest bench at the crossings, doc/crossings.rst),
 `make layout` (build/layout/core.gds), `make rules` and `make layout-plot`
@@ -89,8 +91,9 @@ doc/charge_injection.rst), `make blocks` (block decks with their own corner line
 
 Tools: ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, KLayout's Python module under
 `PYTHON_EXE` (default /opt/eda/bin/python3) for the kit's PCells, Icarus Verilog for the
-logic's testbench, Yosys with its built-in slang front end, Python 3.11 or later, and
-`signoff`. Python packages come from requirements.txt into build/venv.
+logic's testbench, Yosys with its built-in slang front end, Verilator, g++ and OpenVAF for
+the logic's bench, OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and KLayout for its
+flow, Python 3.11 or later, and `signoff`. Python packages come from requirements.txt into build/venv.
 
 ## Layout of the repository
 
@@ -100,8 +103,9 @@ logic's testbench, Yosys with its built-in slang front end, Python 3.11 or later
 | bench/ | ngspice decks; block decks with a fixed corner are run by hand |
 | gmid/, sizing/ | gm/ID extraction, sizing and the per-device targets |
 | layout/ | core layout script, PCell generator, own rule measure, layout plot |
-| rtl/ | control logic, its testbench and the script that types it out as XSPICE gates |
+| rtl/ | control logic, its testbenches and reset test, the script that types it out as XSPICE gates, the logic bench |
+| flow/ | the logic's flow script, its configuration and SDC |
 | trim/ | production trim search, offset bench, trim DAC sweep |
 | signoff/ | configurations, the locked limits copy, pending list |
-| tests/ | pytest, tests/cases/, tests/faults/ |
+| tests/ | pytest, tests/cases/, tests/fixtures/, tests/faults/ |
 | doc/ | design review, failure notes, core layout, trim sweep |
