@@ -192,8 +192,8 @@ from the library's as a void run, and exits with an error, as it does when a bui
 fails or the waveform is missing, garbled or short.
 
 The figures below come from ``signoff sim signoff/akamux.toml logic --corner typ -j 1`` at
-commit 80036cd, on the model with its typical parameters. ngspice accepted 81710 timepoints
-and rejected 5439, and printed none of the messages above. The transient took 1.3 s and the
+commit 2c0fb34, on the model with its typical parameters. ngspice accepted 81840 timepoints
+and rejected 5432, and printed none of the messages above. The transient took 1.7 s and the
 whole command 13 s.
 
 +----------------------------------------------------------------+------------------------------+
@@ -369,6 +369,6 @@ Planted fault
 ``tests/faults/dead_time_one_long.patch`` switches the channel on when the count equals
 DEAD_CLOCKS instead of DEAD_CLOCKS - 1, so every channel comes on after three dead clocks.
 signoff's ``[[fault]]`` entry ``dead_time_one_long`` expects the row logic_bench to fail.
-With the patch applied to a copy of commit 80036cd, ``python3 rtl/logic_bench.py`` gave 13
+With the patch applied to a copy of commit 2c0fb34, ``python3 rtl/logic_bench.py`` gave 13
 dead-time failures (``failures = 13``), one for each channel edge of the run, and none without
 it. The reset test does not see this fault.
