@@ -62,6 +62,7 @@ model-settling model-psrr model-trim-scan: model venv spiceinit
 
 include gmid/gmid.mk
 include rtl/rtl.mk
+include flow/flow.mk
 
 .PHONY: trim-sweep
 trim-sweep: venv spiceinit
