@@ -73,15 +73,20 @@ wrdata loop.txt gain_db phase_deg
 let ugf_hz = -1
 let phase_at_ugf = -1000
 let dc_gain_db = -1000
+let phase_180_hz = -1
+let gain_at_180 = 1000
 meas ac ugf_hz when gain_db=0 fall=1
 meas ac phase_at_ugf find phase_deg at=ugf_hz
 meas ac dc_gain_db find gain_db at=10
-if (ugf_hz < 0) | (phase_at_ugf < -999) | (dc_gain_db < -999)
+meas ac phase_180_hz when phase_deg=-180 fall=1
+meas ac gain_at_180 find gain_db at=phase_180_hz
+if (ugf_hz < 0) | (phase_at_ugf < -999) | (dc_gain_db < -999) | (phase_180_hz < 0) | (gain_at_180 > 999)
   echo "Error: a loop measure found no point"
   quit 1
 end
 let pm_deg = 180 + phase_at_ugf
 let ugf_mhz = ugf_hz / 1e6
-print pm_deg ugf_mhz dc_gain_db
+let gain_margin_db = -gain_at_180
+print pm_deg ugf_mhz dc_gain_db gain_margin_db
 .endc
 .end

@@ -107,10 +107,14 @@ set wr_vecnames
 * its spectrum as the one before.
 
 * macro path: the integral and its spectrum, then spot densities
-noise v(pad) vsense0 dec 20 10 10meg
+noise v(pad) vsense0 dec 20 10 10meg 1
 let noise_total_uv = onoise_total * 1e6
 print noise_total_uv
 set total = $&noise_total_uv
+* channel noise of the on switch's output gate, its NMOS and its PMOS, from the summary
+let mux_nmos_channel_uv = onoise_total_n.xmux.xoutn0.nsg13_hv_nmos_idid * 1e6
+let mux_pmos_channel_uv = onoise_total_n.xmux.xoutp0.nsg13_hv_pmos_idid * 1e6
+print mux_nmos_channel_uv mux_pmos_channel_uv
 setplot previous
 wrdata noise.txt onoise_spectrum
 noise v(pad) vsense0 lin 1 1k 1k

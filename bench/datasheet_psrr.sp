@@ -49,6 +49,7 @@ set wr_singlescale
 set wr_vecnames
 save v(pad)
 let worst = 1000
+let worst_10 = 1000
 let worst_100k = 1000
 let worst_1meg = 1000
 let worst_10meg = 1000
@@ -68,24 +69,28 @@ foreach level 0.2 0.8 1.4
   wrdata psrr_{$level}.txt rejection
 
   * a failed meas keeps the value that its vector had, so each starts at -1000 and is checked
+  let at_10 = -1000
   let at_100k = -1000
   let at_1meg = -1000
   let at_10meg = -1000
+  meas ac at_10 find rejection at=10
   meas ac at_100k find rejection at=100k
   meas ac at_1meg find rejection at=1meg
   meas ac at_10meg find rejection at=10meg
-  if (at_100k < -999) | (at_1meg < -999) | (at_10meg < -999)
+  if (at_10 < -999) | (at_100k < -999) | (at_1meg < -999) | (at_10meg < -999)
     echo "Error: a rejection measure found no point"
     quit 1
   end
+  let worst_10 = min(worst_10, at_10)
   let worst_100k = min(worst_100k, at_100k)
   let worst_1meg = min(worst_1meg, at_1meg)
   let worst_10meg = min(worst_10meg, at_10meg)
 end
 let psrr_db = worst
+let psrr_10hz_db = worst_10
 let psrr_100khz_db = worst_100k
 let psrr_1mhz_db = worst_1meg
 let psrr_10mhz_db = worst_10meg
-print psrr_db psrr_100khz_db psrr_1mhz_db psrr_10mhz_db
+print psrr_db psrr_10hz_db psrr_100khz_db psrr_1mhz_db psrr_10mhz_db
 .endc
 .end

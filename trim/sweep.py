@@ -68,7 +68,10 @@ def run(process, seed, workdir):
     offsets = [None] * CODES
     for code, value in re.findall(rf"^sweep (\d+) ({NUMBER})\s*$", result.stdout, re.M):
         offsets[int(code)] = float(value)
-    return process, seed, analyse(offsets)
+    figures = analyse(offsets)
+    (folder / "offsets.csv").write_text(
+        "code,offset_mv\n" + "".join(f"{code},{value!r}\n" for code, value in enumerate(offsets)))
+    return process, seed, figures
 
 
 def report(results, samples):

@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+"""Supply rejection against frequency, the worst of the three input levels at each corner."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from datasheet.curves import CurveError, read_columns  # noqa: E402
+
+CORNERS = ("typ", "slow", "fast")
+LEVELS = ("0.2", "0.8", "1.4")
+LIMIT_DB = 40.0
+LIMIT_HZ = 100e3
+
+
+def worst(run):
+    curves = [read_columns(run / f"psrr_{level}.txt", ["frequency", "rejection"]) for level in LEVELS]
+    frequency = curves[0]["frequency"]
+    if any(not np.array_equal(curve["frequency"], frequency) for curve in curves):
+        raise CurveError(f"{run}: the levels were swept at different frequencies")
+    return frequency, np.min([curve["rejection"] for curve in curves], axis=0)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", type=Path, help="the psrr bench's folder, spec/psrr under signoff's --out")
+    parser.add_argument("out", type=Path)
+    options = parser.parse_args()
+
+    runs = [(corner, options.bench / corner) for corner in CORNERS if (options.bench / corner).is_dir()]
+    if not runs or runs[0][0] != "typ":
+        print(f"plot_psrr: no typ run in {options.bench}", file=sys.stderr)
+        return 1
+    try:
+        curves = [(corner, *worst(run)) for corner, run in runs]
+    except CurveError as error:
+        print(f"plot_psrr: {error}", file=sys.stderr)
+        return 1
+
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for corner, frequency, rejection in curves:
+        axes.semilogx(frequency, rejection, label=corner)
+    axes.plot([frequency[0], LIMIT_HZ], [LIMIT_DB, LIMIT_DB], "k--", linewidth=1, label="limit to 100 kHz")
+    axes.set_xlim(10, 100e6)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("supply rejection (dB)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(options.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
