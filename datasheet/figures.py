@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Least, typical and greatest figure of each row at each corner, from a signoff values.csv.
-
-The typical value is the one at the typical corner and its own temperature (27 C); where a row
-prints several figures there, both ends are given. With --printed, the same is done for a
-figure that a bench prints but no row judges, read from the run.log of each run of the bench.
-"""
+"""Least, typical and greatest figure of each row at each corner, from a signoff values.csv."""
 
 import argparse
 import csv
@@ -65,8 +60,8 @@ def read_values(path, temperatures):
         raise FiguresError(f"{path}: the first line is not {','.join(COLUMNS)}")
 
     records = []
-    for number_of_line, fields in enumerate(lines[1:], start=2):
-        where = f"{path}:{number_of_line}"
+    for line_number, fields in enumerate(lines[1:], start=2):
+        where = f"{path}:{line_number}"
         if len(fields) != len(COLUMNS):
             raise FiguresError(f"{where}: {len(fields)} fields instead of {len(COLUMNS)}")
         row, location, value, unit, _ = fields
@@ -81,7 +76,7 @@ def read_values(path, temperatures):
 
 
 def read_printed(folder, figure, temperatures):
-    """Records of one printed figure from every run folder CORNER[_temp_T][_sample_N] of a bench."""
+    """Every value printed under a figure's name in each run folder CORNER[_temp_T][_sample_N] of a bench."""
     folder = Path(folder)
     runs = sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
     if not runs:
@@ -89,17 +84,21 @@ def read_printed(folder, figure, temperatures):
     pattern = re.compile(rf"^\s*{re.escape(figure)}\s*=\s*(\S+)\s*$")
     records = []
     for run in runs:
+        # a deck's run writes run.log, a command bench's command.log
+        log = run / "run.log" if (run / "run.log").exists() else run / "command.log"
         match = RUN_FOLDER.match(run.name)
+        if not log.exists() and not (match and match.group(1) in temperatures):
+            continue  # not a run, such as the offset bench's shared results
         if not match:
             raise FiguresError(f"{run}: cannot read the corner from the folder's name")
         corner, temp = place(match.group(1), match.group(2), temperatures, str(run))
         try:
-            lines = (run / "run.log").read_text().splitlines()
+            lines = log.read_text().splitlines()
         except OSError as error:
             raise FiguresError(f"{run}: {error}") from error
-        values = [number(found.group(1), f"{run}/run.log") for found in map(pattern.match, lines) if found]
+        values = [number(found.group(1), str(log)) for found in map(pattern.match, lines) if found]
         if not values:
-            raise FiguresError(f"{run}/run.log: {figure} is not printed")
+            raise FiguresError(f"{log}: {figure} is not printed")
         records += [(figure, "", corner, temp, value) for value in values]
     return records
 
@@ -115,6 +114,7 @@ def summarise(records, temperatures):
         if corner == TYPICAL_CORNER and temp == temperatures.get(TYPICAL_CORNER):
             entry["typical"].append(value)
 
+    # typical is the typ corner at its own temperature, both ends where a row prints several there
     summary = {}
     for row, entry in rows.items():
         every = [value for values in entry["corners"].values() for value in values]
@@ -156,9 +156,10 @@ def table(summary, corners):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", type=Path, help="values.csv, or a bench's run folder with --printed")
-    parser.add_argument("--printed", metavar="FIGURE", help="a figure printed in each run.log of the bench")
+    parser.add_argument("--printed", metavar="FIGURE",
+                        help="a figure that the bench prints but no row judges, from each run's log")
     parser.add_argument("--corners", type=Path, default=ROOT / "signoff" / "akamux.limits.toml",
                         help="configuration that holds the corners")
     parser.add_argument("--row", action="append", help="only this row (repeatable)")

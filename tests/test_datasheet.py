@@ -93,6 +93,8 @@ def test_printed_figure_missing_fails():
         read_printed(CASES / "loop_missing", "ugf_mhz", temperatures)
     with pytest.raises(FiguresError, match="no run folders"):
         read_printed(CASES / "absent", "ugf_mhz", temperatures)
+    with pytest.raises(FiguresError, match="No such file"):
+        read_printed(CASES / "loop_nolog", "ugf_mhz", temperatures)
 
 
 def test_corners_without_temperature_fail(tmp_path):
@@ -148,3 +150,10 @@ def test_trim_step_error():
 def test_bad_sweep_fails(name):
     with pytest.raises(SweepDataError):
         offsets(CASES / name)
+
+
+def test_printed_figure_of_a_command_bench():
+    temperatures = corner_temperatures(CORNERS)
+    codes = summarise(read_printed(CASES / "trim_runs", "trim_code", temperatures), temperatures)["trim_code"]
+    assert codes["corners"] == {"typ": (31.0, 36.0, 2)}
+    assert codes["typical"] is None

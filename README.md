@@ -59,8 +59,9 @@ measurement once). Every run finished.
 The whole-circuit rows (settling, function, startup, pad_leakage, supply_current) and the
 offset rows take the core from its extraction through the core cell; the mux, bias, level
 shifters, core-supply detector and pad protection are schematics with estimated wire loads.
-The Verilog-A model, the logic's bench, reset test and flow, and the datasheet are not built
-yet, so their rows are pending.
+The Verilog-A model and the logic's bench, reset test and flow are not built yet, so their
+rows are pending. doc/datasheet.rst gives the macro's figures from the CI run of commit
+b09660d.
 
 ## Use
 
@@ -84,8 +85,11 @@ Other targets: `make gmid` (curve families into build/gmid), `make size-check`,
 the level shifters in ngspice), `make charge` (charge injection of a channel switch, see
 doc/charge_injection.rst), `make blocks` (block decks with their own corner lines),
 `make crossings` (each block's shortest bench at the crossings, doc/crossings.rst),
-`make layout` (build/layout/core.gds), `make rules` and `make layout-plot`
-(doc/core_layout.png).
+`make layout` (build/layout/core.gds), `make rules`, `make layout-plot`
+(doc/core_layout.png), `make datasheet-plots` (the curves and the output noise estimate of
+doc/datasheet.rst, from bench/datasheet.toml on the extracted core) and
+`make datasheet-figures VALUES=...` (least, typical and greatest figure of each row and
+corner in a run's spec/values.csv).
 
 Tools: ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, KLayout's Python module under
 `PYTHON_EXE` (default /opt/eda/bin/python3) for the kit's PCells, Icarus Verilog for the
@@ -104,4 +108,5 @@ logic's testbench, Yosys with its built-in slang front end, Python 3.11 or later
 | trim/ | production trim search, offset bench, trim DAC sweep |
 | signoff/ | configurations, the locked limits copy, pending list |
 | tests/ | pytest, tests/cases/, tests/faults/ |
-| doc/ | design review, failure notes, core layout, trim sweep |
+| datasheet/ | datasheet figures from a run's values.csv, plot scripts |
+| doc/ | datasheet and its plots, design review, failure notes, core layout, trim sweep |
