@@ -209,3 +209,13 @@ Global density rules on the placed logic
    small block without fill cannot meet. Fix: the flow runs the deck with
    ``densityRules=false``, and every other rule of the deck finds nothing (``signoff sim
    signoff/akamux.toml flow``).
+
+Supply rejection at DC below its design target at fast
+   ``make datasheet-plots`` at commit a7c551d (``signoff sim bench/datasheet.toml psrr``,
+   extracted core, each corner at its own temperature) reads 65.1 dB at 10 Hz at fast (ff,
+   3.6 V, 125 C), against 71.7 dB at typ and 76.0 dB at slow and the 70 dB that the offset
+   budget's supply line assumes. That line then spends about 0.17 mV instead of 0.10 mV,
+   inside the budget's 0.51 mV margin, and the psrr row (worst from 10 Hz to 100 kHz, 51.6 dB
+   at least) is set by 100 kHz, not by DC. The offset rows trim at 3.3 V and measure at 3.6 V
+   at fast, so their CI figures include it. The cause has not been traced and nothing was
+   changed.
