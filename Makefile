@@ -60,18 +60,17 @@ model-settling model-psrr model-trim-scan: model venv spiceinit
 	signoff sim signoff/akamux.toml model --corner typ --out $(MODEL_RUN) -j 1
 	$(PYTHON) model/records.py $@ --run $(MODEL_RUN)
 
-# production trim on the model, outside CI: the model bench at each corner's process, at
-# 27 C and 3.3 V, gives the parameters; trim/production.py trims the untrimmed offsets of
-# trim/untrimmed_27c.csv on them into doc/production_trim.rst
+# production trim on the model, outside CI: the model bench at each corner gives the
+# parameters, and trim/production.py trims the untrimmed offsets of trim/untrimmed_27c.csv on
+# them into doc/production_trim.rst
 TRIM_RUNS = build/model/trim
 .PHONY: model-trim
 model-trim: model venv spiceinit
 	for corner in typ slow fast; do \
-	  signoff sim signoff/akamux.toml model --corner $$corner --at temp=27 --at vdd=3.3 \
-	    --out $(TRIM_RUNS)/$$corner -j 1 || exit 1; \
+	  signoff sim signoff/akamux.toml model --corner $$corner --out $(TRIM_RUNS)/$$corner -j 1 || exit 1; \
 	done
-	$(PYTHON) trim/production.py --runs "signoff sim signoff/akamux.toml model --corner C --at temp=27 --at vdd=3.3" \
-	  --parameters $(foreach c,typ slow fast,$(c)=$(TRIM_RUNS)/$(c)/spec/model/$(c)/model.params)
+	$(PYTHON) trim/production.py --runs "signoff sim signoff/akamux.toml model --corner C --out $(TRIM_RUNS)/C -j 1, at commit $$(git rev-parse --short HEAD)" \
+	  --parameters $(foreach c,typ slow fast,$(c)=$(TRIM_RUNS)/$(c))
 
 include gmid/gmid.mk
 include rtl/rtl.mk

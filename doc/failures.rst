@@ -219,3 +219,13 @@ Supply rejection at DC below its design target at fast
    at least) is set by 100 kHz, not by DC. The offset rows trim at 3.3 V and measure at 3.6 V
    at fast, so their CI figures include it. The cause has not been traced and nothing was
    changed.
+
+Model bench at the fast process at 27 C
+   ``signoff sim signoff/akamux.toml model --corner fast --at temp=27 --at vdd=3.3`` stopped in
+   its input block run: one of the operating points at a trim code needed dynamic gmin
+   stepping and printed "singular matrix" at the bias diode's internal source node, which the
+   bench counts as a failed run. The same run at typ and slow, and at each corner's own supply
+   and temperature, finished. Fix: the production trim on the model takes its parameters from
+   the model bench at each corner's own conditions, as the model_settling row runs it, and
+   holds the supply at the 3.3 V of the trim. The operating point at ff and 27 C was not
+   pursued.
