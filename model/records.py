@@ -176,6 +176,14 @@ def source(args, corner):
             f"{commit()}.")
 
 
+def record_failure(args, error):
+    """A record that fails replaces its section with the failure, so the document keeps no stale table."""
+    try:
+        replace_section(args.record, [f"Failed at commit {commit()} with the model bench run in {args.run}: {error}"])
+    except (BenchError, OSError) as second:
+        print(f"model records: failure not recorded: {second}", file=sys.stderr)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("record", choices=("model-settling", "model-psrr", "model-trim-scan"))
@@ -217,6 +225,7 @@ def main():
         replace_section(args.record, text)
     except (BenchError, MeasureError, OSError) as error:
         print(f"model records: {error}", file=sys.stderr)
+        record_failure(args, error)
         return 1
     return 0
 

@@ -7,7 +7,7 @@ import subprocess
 import pytest
 
 from conftest import ROOT
-from model import bench
+from model import bench, records
 from model.measure import (MeasureError, buffer_gain, edges, fit_buffer, fit_loop, loop_figures,
                            read_table, settling, slew_rate, worst)
 from trim.offset import BenchError
@@ -234,6 +234,22 @@ def test_bench_without_environment_exits_non_zero(tmp_path):
     assert done.returncode != 0
     assert "settle_error_pct" not in done.stdout
 
+
+def test_record_failure_replaces_its_section(tmp_path, monkeypatch):
+    doc = tmp_path / "model.rst"
+    doc.write_text("Trim scan\n\n.. begin model-trim-scan, written by model/records.py (make model-trim-scan)\n\n"
+                   "| old table |\n\n.. end model-trim-scan\n\nAfter\n")
+    monkeypatch.setattr(records, "DOC", doc)
+    monkeypatch.setattr(records, "ROOT", tmp_path)
+    monkeypatch.setattr(records, "OSDI", tmp_path / "akamux.osdi")
+    (tmp_path / "akamux.osdi").write_text("")
+    monkeypatch.setattr(records, "commit", lambda: "1234567")
+    monkeypatch.setattr("sys.argv", ["records.py", "model-trim-scan", "--run", str(tmp_path / "empty")])
+    assert records.main() == 1
+    text = doc.read_text()
+    assert "old table" not in text
+    assert "Failed at commit 1234567" in text and "expected one model.params" in text
+    assert text.endswith(".. end model-trim-scan\n\nAfter\n")
 
 # the model itself
 
