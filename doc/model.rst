@@ -281,6 +281,20 @@ Each cell gives the rising and the falling step in us, into the load named plus 
 
 .. begin model-settling, written by model/records.py (make model-settling)
 
+From the model, with the parameters of the model bench run ``signoff sim signoff/akamux.toml model --corner typ --out build/model/typ -j 1`` at commit f1f8127.
+
++-----------+-----------------+-----------------+-----------------+-----------------+
+| load (pF) | 0.1 V step (us) | 0.3 V step (us) | 0.6 V step (us) | 1.2 V step (us) |
++===========+=================+=================+=================+=================+
+| 5         | 0.247 / 0.246   | 0.297 / 0.295   | 0.366 / 0.360   | 0.506 / 0.492   |
++-----------+-----------------+-----------------+-----------------+-----------------+
+| 10        | 0.228 / 0.227   | 0.275 / 0.272   | 0.344 / 0.337   | 0.483 / 0.469   |
++-----------+-----------------+-----------------+-----------------+-----------------+
+| 20        | 0.258 / 0.258   | 0.305 / 0.302   | 0.373 / 0.366   | 0.513 / 0.499   |
++-----------+-----------------+-----------------+-----------------+-----------------+
+| 30        | 0.285 / 0.284   | 0.324 / 0.321   | 0.391 / 0.384   | 0.531 / 0.516   |
++-----------+-----------------+-----------------+-----------------+-----------------+
+
 .. end model-settling
 
 Supply rejection
