@@ -307,6 +307,18 @@ row.
 
 .. begin model-psrr, written by model/records.py (make model-psrr)
 
+From the model, with the parameters of the model bench run ``signoff sim signoff/akamux.toml model --corner typ --out build/model/typ -j 1`` at commit 505afcf.
+
++-----------+-------+--------+-------+--------+---------+-------+--------+---------+------------------+
+| input (V) | 10 Hz | 100 Hz | 1 kHz | 10 kHz | 100 kHz | 1 MHz | 10 MHz | 100 MHz | worst to 100 kHz |
++===========+=======+========+=======+========+=========+=======+========+=========+==================+
+| 0.2       | 71.8  | 71.8   | 71.7  | 68.2   | 50.7    | 30.8  | 19.6   | 34.8    | 50.7             |
++-----------+-------+--------+-------+--------+---------+-------+--------+---------+------------------+
+| 0.8       | 71.8  | 71.8   | 71.7  | 68.2   | 50.7    | 30.8  | 19.6   | 34.8    | 50.7             |
++-----------+-------+--------+-------+--------+---------+-------+--------+---------+------------------+
+| 1.4       | 71.8  | 71.8   | 71.7  | 68.2   | 50.7    | 30.8  | 19.6   | 34.8    | 50.7             |
++-----------+-------+--------+-------+--------+---------+-------+--------+---------+------------------+
+
 .. end model-psrr
 
 Trim scan
