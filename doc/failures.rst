@@ -219,3 +219,15 @@ Supply rejection at DC below its design target at fast
    at least) is set by 100 kHz, not by DC. The offset rows trim at 3.3 V and measure at 3.6 V
    at fast, so their CI figures include it. The cause has not been traced and nothing was
    changed.
+
+Supply rejection of the model below the psrr row
+   ``make model-psrr`` at commit 505afcf reads 50.7 dB worst from 10 Hz to 100 kHz on the
+   model with the typ parameters, against 51.8 dB to 51.9 dB at typ in the psrr row of the CI
+   run of commit b38e621 (extracted core). Cause: the record runs through the mux, whose
+   1 kOhm on resistance adds to the 10 kOhm source that carries the current of the pair's well
+   capacitance, while the psrr bench drives the core alone. With ``ron`` at 1 Ohm the model
+   reads 51.6 dB. At 10 MHz it then reads 20.3 dB against the transistor core's 18.5 dB
+   (``make datasheet-plots`` at commit a7c551d), because its supply coupling is one DC term
+   and two capacitors. Not fixed: the record keeps the mux, which the macro has, and the
+   model's figures above 1 MHz read about 2 dB high. The transistor macro with its mux has not
+   been run for supply rejection.

@@ -297,6 +297,14 @@ From the model, with the parameters of the model bench run ``signoff sim signoff
 
 .. end model-settling
 
+Only the 1.2 V step into 20 pF has transistor figures. The typ run of the model bench above
+gives 0.524 us rising and 0.486 us falling, and the settling row of the CI run of commit
+b38e621 gives 0.53 us to 0.58 us at typ (extracted core, whole macro with its logic), against
+0.513 us and 0.499 us here. The other steps and loads have not been run in transistors. The
+5 pF row settles more slowly than the 10 pF row because the lighter load raises the phase
+margin of :math:`A(s)` with the typ parameters from 76 deg to 81 deg, which overdamps the
+loop.
+
 Supply rejection
 ~~~~~~~~~~~~~~~~
 
@@ -320,6 +328,18 @@ From the model, with the parameters of the model bench run ``signoff sim signoff
 +-----------+-------+--------+-------+--------+---------+-------+--------+---------+------------------+
 
 .. end model-psrr
+
+The model's supply coupling does not depend on the input level, so the three rows are equal.
+The record runs through the mux, whose on resistance of about 1 kOhm adds to the 10 kOhm
+source that carries the current of the pair's well capacitance, while the psrr row drives the
+core alone through 10 kOhm. That row reads 51.8 dB to 51.9 dB at typ in the CI run of commit
+b38e621 (extracted core), against 50.7 dB here. The same deck with ``ron`` set to 1 Ohm,
+run by calling ``supply_rejection`` of ``model/records.py`` at commit f86d7c3, reads 51.6 dB
+to 100 kHz, 31.7 dB at 1 MHz and 20.3 dB at 10 MHz. The transistor core gives 71.7 dB at
+10 Hz, 31.4 dB at 1 MHz and 18.5 dB at 10 MHz at typ (``make datasheet-plots`` at commit
+a7c551d, extracted core). The model therefore holds to within 0.3 dB up to 100 kHz and reads
+about 2 dB high at 10 MHz. The transistor macro with its mux has not been run for supply
+rejection, and nothing above 10 MHz has been compared.
 
 Trim scan
 ~~~~~~~~~
@@ -465,3 +485,10 @@ From the model, with the parameters of the model bench run ``signoff sim signoff
 +------+--------+-----------+-----------+-----------+---------+------------+------------+-----------+-----------+
 
 .. end model-trim-scan
+
+The scan runs from +7.908 mV at code 0 to -8.203 mV at code 63 in steps of 0.2557 mV, and
+the channels differ by at most 3 uV, which is the finite loop gain acting on their levels. The
+transistor code sweep at tt (Trim DAC code sweep, schematic, 27 C) gives the same 0.2557 mV
+step, a range of 8.055 mV each way and -0.2765 mV at code 32, as it must, because ``lsb`` and
+``vos`` come from the transistors' offsets at codes 0, 32 and 63. The model's trim is linear,
+so it carries none of the DNL that the mismatch samples of that sweep show (at most 0.12 mV).
