@@ -245,8 +245,9 @@ Supply rejection at 10 Hz is 65.1 dB at fast, below the 70 dB at DC that the off
 assumes. The offset rows trim at 3.3 V and measure at the corner's own supply, so their
 figures include that effect.
 
-The power-down supply current, the output impedance and the slew rate as figures of their own
-have not been simulated.
+The power-down supply current and the output impedance as figures of their own have not been
+simulated. The slew rate is measured by the model bench's slewing run in transistors and given
+under Behavioural model.
 
 Output noise
 ------------
@@ -322,6 +323,33 @@ sel edge, with 42245 checks and no failure. tests/test_ctrl_gates.py times the s
 on the gate netlist in ngspice. The ready output rises about 1.4 us after the slowest
 whole-circuit settling time above.
 
+The logic's own checks ran in the CI run of commit CIRUN. The logic bench
+(``signoff sim signoff/akamux.toml logic``, rtl/logic_bench.py) runs rtl/ctrl.sv in Verilator
+through ngspice's d_cosim around the Verilog-A model of mux and buffer, with a 100 kOhm tester
+load to 2.5 V on the pad. It selects every channel in a scrambled order, moves sel near a clock
+edge, drops en during a settling and asserts rst_n in every state, and checks one-hot
+selection, the two dead clocks, ready at 4 us after enable and 2 us after a change, the pad
+within 1 mV of the channel at ready, and power-down on en low. The reset test runs
+rtl/ctrl_reset_tb.sv in Icarus on the source and on the synthesised netlist. The stock
+OpenROAD flow places and routes ctrl on the kit's cells (flow/ctrl_flow.py) and times it at
+the slow and fast libraries with a 5 % derate. doc/logic.rst describes the three.
+
++-----------------------------------------+-----------+------------------------------------------+
+| Check                                   | Result    | Note                                     |
++=========================================+===========+==========================================+
+| logic bench failures                    | 0         | 10 ready edges, 13 channel edges,        |
+|                                         |           | largest pad error at ready 0.21 mV       |
++-----------------------------------------+-----------+------------------------------------------+
+| unknown outputs after reset             | 0         | source and synthesised netlist           |
++-----------------------------------------+-----------+------------------------------------------+
+| routing, antenna and DRC violations     | 0         | 112 cells placed; the kit's density      |
+|                                         |           | rules judge a whole chip and are off     |
++-----------------------------------------+-----------+------------------------------------------+
+| worst slack, slow library               | 0.318 ns  | hold; setup slack 27.5 ns at 20 MHz      |
++-----------------------------------------+-----------+------------------------------------------+
+| worst slack, fast library               | 0.077 ns  | hold; setup slack 28.6 ns                |
++-----------------------------------------+-----------+------------------------------------------+
+
 Offset trim
 -----------
 
@@ -377,6 +405,33 @@ gives the timing:
 The trim pins are driven through 1 kOhm and 10 pF of probe and wiring in that bench. In the
 CI run the searches found codes 22 to 36 (trim code row above), and the trimmed offset held
 within -0.27 mV to 0.37 mV at -40 C and 125 C against the specification's 2 mV.
+
+The same search was run on the Verilog-A model by ``make model-trim``
+(trim/production.py, doc/production_trim.rst), as a tester would run it. Each of the 90 parts
+is the model with one transistor sample's untrimmed offset at 27 C and 3.3 V from the CI run of
+commit b09660d, at the parameters that the model bench takes at its corner. The tester forces
+the channel to 0.8 V in 100 uV steps, reads the pad in 10 uV steps with 20 uV rms of seeded
+noise, averages four readings a step and passes a part whose last reading lies within 0.3 mV.
+Every part passed in six tester steps, with codes 22 to 36 and a trimmed model offset of
+-0.142 mV to +0.132 mV.
+
+Behavioural model
+-----------------
+
+model/akamux.va is a Verilog-A model of mux and buffer for system simulation, compiled by
+OpenVAF (``make model``) and wrapped with the macro's pins in model/akamux_model.spice. It
+holds the input pair's transconductance with its tail-limited slewing, the Miller integrator,
+the output stage's pole and drive, the offset with its trim, the supply coupling, and the mux's
+on resistance, node capacitances and off coupling. doc/model.rst gives its equations and
+parameters. The model bench (``signoff sim signoff/akamux.toml model``) sets the parameters
+from short block runs in transistors at each corner, then settles the 0.2 V to 1.4 V channel
+step into 20 pF and the pad on both the model and the transistors.
+
++--------+-------------------+-------------------+-----------------+------------------+
+| Corner | Model settling    | Transistor        | Error, worst    | Slew rate, rise  |
+|        | (us), rise / fall | settling (us)     | edge            | / fall (V/us)    |
++========+===================+===================+=================+==================+
+MODELROWS
 
 Curves
 ------
@@ -440,27 +495,5 @@ print equal those of the CI run at the same corner and temperature.
 Pending
 -------
 
-The rows below are not yet measured, and signoff/pending lists them with these reasons. The
-macro's other figures above do not depend on them.
-
-+---------------------+-------------------------------------------+---------------------------------------------+
-| Row                 | Figure                                    | Reason                                      |
-+=====================+===========================================+=============================================+
-| model_settling      | settling time of the Verilog-A model      | the model of buffer and mux is not built    |
-|                     | against the transistors, within 15 %      | yet, so there is no model bench             |
-+---------------------+-------------------------------------------+---------------------------------------------+
-| logic_bench         | failures of the control logic's           | not built yet; rtl/ctrl_tb.sv runs in       |
-|                     | self-checking bench around the model      | Icarus under pytest only                    |
-+---------------------+-------------------------------------------+---------------------------------------------+
-| logic_reset         | outputs unknown after reset in Icarus     | not built yet as a command bench            |
-+---------------------+-------------------------------------------+---------------------------------------------+
-| flow_violations     | routing and DRC violations of ctrl after  | the stock OpenROAD flow of ctrl is not      |
-|                     | the stock flow                            | built yet                                   |
-+---------------------+-------------------------------------------+---------------------------------------------+
-| slack_slow,         | worst setup or hold slack at the slow and | as above                                    |
-| slack_fast          | fast library corners, 5 % derate          |                                             |
-+---------------------+-------------------------------------------+---------------------------------------------+
-
-The production trim on the model through a tester-forced channel is not built either, so the
-trim procedure above has run on the transistors only. The differential sense mode for remote
-rail sensing is not built.
+The differential sense mode for remote rail sensing is not built, and signoff/pending lists
+it. Every other row of the specification is built and met in the CI run named above.

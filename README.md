@@ -84,7 +84,10 @@ Other targets: `make gmid` (curve families into build/gmid), `make size-check`,
 `make ctrl-gates` (the logic's testbench on that netlist), `make ctrl-logic` (the gates with
 the level shifters in ngspice), `make logic` (the logic's bench around the Verilog-A model
 and its reset test, see doc/logic.rst), `make flow` (the stock OpenROAD flow of the logic into
-build/flow), `make charge` (charge injection of a channel switch, see
+build/flow), `make model` (the Verilog-A model of mux and buffer, compiled by OpenVAF),
+`make model-settling`, `make model-psrr` and `make model-trim-scan` (records on the model in
+doc/model.rst), `make model-trim` (the production trim on the model into
+doc/production_trim.rst), `make charge` (charge injection of a channel switch, see
 doc/charge_injection.rst), `make blocks` (block decks with their own corner lines),
 `make crossings` (each block's shortest bench at the crossings, doc/crossings.rst),
 `make layout` (build/layout/core.gds), `make rules`, `make layout-plot`
@@ -109,7 +112,8 @@ flow, Python 3.11 or later, and `signoff`. Python packages come from requirement
 | layout/ | core layout script, PCell generator, own rule measure, layout plot |
 | rtl/ | control logic, its testbenches and reset test, the script that types it out as XSPICE gates, the logic bench |
 | flow/ | the logic's flow script, its configuration and SDC |
-| trim/ | production trim search, offset bench, trim DAC sweep |
+| model/ | Verilog-A model of mux and buffer, its subcircuit, its bench and records |
+| trim/ | production trim search, offset bench, trim DAC sweep, production trim on the model |
 | signoff/ | configurations, the locked limits copy, pending list |
 | tests/ | pytest, tests/cases/, tests/fixtures/, tests/faults/ |
 | datasheet/ | datasheet figures from a run's values.csv, plot scripts |
