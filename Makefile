@@ -14,10 +14,10 @@ export SPICE_USERINIT_DIR := $(CURDIR)/build/spice
 all: scan
 
 # whole-circuit channel scan at typical, through the control logic
-scan: venv spiceinit
+scan: venv spiceinit ctrl-cosim
 	signoff sim signoff/akamux.toml scan --corner typ
 
-test: venv spiceinit ctrl-netlist layout model
+test: venv spiceinit ctrl-netlist ctrl-cosim layout model
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) size-check
 	$(MAKE) rules

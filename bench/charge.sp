@@ -5,6 +5,7 @@ charge injection of a channel switch, whole circuit
 * sense point into the macro.
 
 .include bench/harness.inc
+.include netlist/ctrl.spice
 .options method=gear
 
 vvddcore vdd_core 0 pwl(0 0 2u 0 12u {vdd_core})

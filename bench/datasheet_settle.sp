@@ -5,6 +5,7 @@ channel switch settling, whole circuit, for the datasheet
 * bench/settle.sp, and the pad and sel0 are written to settle.txt in the run folder.
 
 .include bench/harness.inc
+.include netlist/ctrl.spice
 .options method=gear
 
 vvddcore vdd_core 0 pwl(0 0 2u 0 12u {vdd_core})

@@ -1,12 +1,13 @@
 * whole-circuit harness of the settle, scan, startup, idd, leak and charge decks
 * A deck that includes it drives vdd_core, the pins rst_pin, en_pin and sel2_pin to sel0_pin,
-* and the sense points sense0 to sense7.
+* and the sense points sense0 to sense7. It also includes one form of the subcircuit ctrl:
+* netlist/ctrl.spice (XSPICE gates) or build/ctrl_cosim.spice (the same netlist in Verilator
+* through d_cosim, make ctrl-cosim).
 
 * signoff writes this file and the netlists below into each run's own deck, resolving their
 * paths from the project's root, so they are written from there and not from bench/.
 .include netlist/akamux.spice
 .include netlist/core.spice
-.include netlist/ctrl.spice
 
 * supplies and the reference current, sunk by the bench with a 0.1 V compliance knee over
 * an estimated 1 pF of wiring
@@ -36,7 +37,7 @@ csel2 sel2 0 5f
 csel1 sel1 0 5f
 csel0 sel0 0 5f
 
-* control logic, the kit's cells as XSPICE gates
+* control logic
 * Decks that move en or sel hold the timestep to 2 ns. With steps of up to 10 ns the step after
 * an output edge of the gates did not converge (settle at typ and 27 C, timestep too small at
 * the enable shifter); with 2 ns it did.

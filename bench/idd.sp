@@ -3,6 +3,7 @@ IO supply current, enabled and settled, whole circuit
 * began. It includes the 10 uA reference diode.
 
 .include bench/harness.inc
+.include netlist/ctrl.spice
 .options method=gear
 
 vvddcore vdd_core 0 pwl(0 0 2u 0 12u {vdd_core})

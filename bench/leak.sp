@@ -3,6 +3,7 @@ pad leakage in power-down, whole circuit
 * the tester at 0, 0.5, 1.0 and 1.5 V, 10 us each; a positive figure is current into the pad.
 
 .include bench/harness.inc
+.include netlist/ctrl.spice
 .options method=gear
 
 vvddcore vdd_core 0 pwl(0 0 2u 0 12u {vdd_core})

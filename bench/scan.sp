@@ -1,9 +1,11 @@
 channel scan through the control logic, whole circuit
 * Every channel is selected once, in the order 5 2 7 0 3 6 1 4. Channel 5 is selected before
 * en rises at 13.5375 us, and each later channel 2.5 us after the one before, from 18.0375 us.
-* Each pad value is read at the rising edge of ready that follows its selection.
+* Each pad value is read at the rising edge of ready that follows its selection. The logic is
+* build/ctrl_gates.v, the netlist that the flow places, in Verilator through d_cosim.
 
 .include bench/harness.inc
+.include build/ctrl_cosim.spice
 .options method=gear
 
 vvddcore vdd_core 0 pwl(0 0 2u 0 12u {vdd_core})

@@ -4,6 +4,7 @@ channel switch settling, whole circuit
 * of the pad value read 8 us after that edge.
 
 .include bench/harness.inc
+.include netlist/ctrl.spice
 .options method=gear
 
 vvddcore vdd_core 0 pwl(0 0 2u 0 12u {vdd_core})

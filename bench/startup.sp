@@ -5,6 +5,7 @@ start-up with the core supply absent, ramping and dropping, whole circuit
 * channels open.
 
 .include bench/harness.inc
+.include netlist/ctrl.spice
 .options method=gear
 
 vvddcore vdd_core 0 pwl(0 0 20u 0 120u {vdd_core} 130u {vdd_core} 140u 0)

@@ -22,6 +22,7 @@ OUTPUT_LOAD = "sg13g2_buf_1"
 TIE_HIGH = "sg13g2_tiehi L_HI"
 TIE_LOW = "sg13g2_tielo L_LO"
 INPUT_BRIDGE_DELAY = "100p"
+COSIM_LIBRARY = "$ROOT/build/ctrl_cosim/ctrl_cosim.so"
 
 # liberty reading
 
@@ -287,63 +288,82 @@ def untie(module, cells):
     return dict(module, cells=cells_out, netnames=netnames)
 
 
+class Interface:
+    """Ports, net names, loads and bridges of the mapped module, shared by both forms of the logic."""
+
+    def __init__(self, module, cells):
+        self.names = node_names(module)
+        self.digital = {bit: f"{name}_d" for bit, name in self.names.items()}
+        self.loads = {}
+        for instance in module["cells"].values():
+            pins = cells[instance["type"]]["pins"]
+            for pin, bits in instance["connections"].items():
+                if pins[pin]["direction"] == "input":
+                    for bit in bits:
+                        self.loads[bit] = self.loads.get(bit, 0.0) + pins[pin]["capacitance"]
+        output_load = cells[OUTPUT_LOAD]["pins"]["A"]["capacitance"]
+        self.inputs = [(name, port["bits"]) for name, port in module["ports"].items() if port["direction"] == "input"]
+        self.outputs = [(name, port["bits"]) for name, port in module["ports"].items()
+                        if port["direction"] == "output"]
+        for _, bits in self.outputs:
+            for bit in bits:
+                self.loads[bit] = self.loads.get(bit, 0.0) + output_load
+        self.drivers = {}
+        for instance in module["cells"].values():
+            for pin, bits in instance["connections"].items():
+                if cells[instance["type"]]["pins"][pin]["direction"] == "output":
+                    for bit in bits:
+                        self.drivers[bit] = cells[instance["type"]]["pins"][pin]
+
+    def analog(self, bits):
+        return [self.names[bit] for bit in reversed(bits)]
+
+    def subcircuit(self):
+        return ".subckt ctrl " + " ".join(sum((self.analog(bits) for _, bits in self.inputs + self.outputs), []))
+
+    def bridges(self):
+        """Input and output bridge lines, the same for the gates and the co-simulation."""
+        names, digital = self.names, self.digital
+        lines = [
+            "* input bridges",
+            "* An input between in_low and in_high reaches the gates as x, and 0 to x to 1 makes two",
+            "* rising edges, so the bridges switch at one threshold.",
+            f".model ctrl_in adc_bridge in_low={{0.5*vdd_core}} in_high={{0.5*vdd_core}} "
+            f"rise_delay={INPUT_BRIDGE_DELAY} fall_delay={INPUT_BRIDGE_DELAY}",
+        ]
+        input_bits = sum((list(reversed(bits)) for _, bits in self.inputs), [])
+        lines.append(f"ainputs [{' '.join(names[bit] for bit in input_bits)}] "
+                     f"[{' '.join(digital[bit] for bit in input_bits)}] ctrl_in")
+
+        lines += ["", "* output bridges",
+                  "* Each edge is the driving cell's transition into the core buffer and an estimated",
+                  f"* {OUTPUT_WIRE_PF * 1e3:.0f} fF of wiring to the shifters. Edges of 0.1 ns and less left ngspice",
+                  "* unable to converge on the step after an output change."]
+        for _, bits in self.outputs:
+            for bit in bits:
+                rise = edge(self.drivers[bit], "rise_transition", self.loads[bit] + OUTPUT_WIRE_PF)
+                fall = edge(self.drivers[bit], "fall_transition", self.loads[bit] + OUTPUT_WIRE_PF)
+                lines.append(f".model ctrl_out_{names[bit]} dac_bridge out_low=0 out_high={{vdd_core}} "
+                             f"out_undef={{0.5*vdd_core}} t_rise={spice_number(rise)} t_fall={spice_number(fall)}")
+                lines.append(f"aout_{names[bit]} [{digital[bit]}] [{names[bit]}] ctrl_out_{names[bit]}")
+        return lines
+
+
 def write_netlist(module, cells, out):
     """Write the mapped module as XSPICE gates; cells holds its cells and OUTPUT_LOAD."""
     module = untie(module, cells)
-    names = node_names(module)
-    digital = {bit: f"{name}_d" for bit, name in names.items()}
-    loads = {}
-    for instance in module["cells"].values():
-        pins = cells[instance["type"]]["pins"]
-        for pin, bits in instance["connections"].items():
-            if pins[pin]["direction"] == "input":
-                for bit in bits:
-                    loads[bit] = loads.get(bit, 0.0) + pins[pin]["capacitance"]
-    output_load = cells[OUTPUT_LOAD]["pins"]["A"]["capacitance"]
-    inputs = [(name, port["bits"]) for name, port in module["ports"].items() if port["direction"] == "input"]
-    outputs = [(name, port["bits"]) for name, port in module["ports"].items() if port["direction"] == "output"]
-    for _, bits in outputs:
-        for bit in bits:
-            loads[bit] = loads.get(bit, 0.0) + output_load
-
-    def analog(bits):
-        return [names[bit] for bit in reversed(bits)]
+    interface = Interface(module, cells)
+    names, digital, loads = interface.names, interface.digital, interface.loads
 
     lines = [
         "* ctrl on the kit's sg13g2 cells as XSPICE gates, written by rtl/ctrl_gates.py from rtl/ctrl.sv",
         f"* delays and edges from {LIBERTY.name} at {INPUT_SLEW_NS} ns input slew,",
         f"* fanout pins plus {WIRE_LOAD_PF * 1e3:.0f} fF of wire each net",
         "",
-        ".subckt ctrl " + " ".join(sum((analog(bits) for _, bits in inputs + outputs), [])),
+        interface.subcircuit(),
         "",
-        "* input bridges",
-        "* An input between in_low and in_high reaches the gates as x, and 0 to x to 1 makes two",
-        "* rising edges, so the bridges switch at one threshold.",
-        f".model ctrl_in adc_bridge in_low={{0.5*vdd_core}} in_high={{0.5*vdd_core}} "
-        f"rise_delay={INPUT_BRIDGE_DELAY} fall_delay={INPUT_BRIDGE_DELAY}",
+        *interface.bridges(),
     ]
-    input_bits = sum((list(reversed(bits)) for _, bits in inputs), [])
-    lines.append(f"ainputs [{' '.join(names[bit] for bit in input_bits)}] "
-                 f"[{' '.join(digital[bit] for bit in input_bits)}] ctrl_in")
-
-    lines += ["", "* output bridges",
-              "* Each edge is the driving cell's transition into the core buffer and an estimated",
-              f"* {OUTPUT_WIRE_PF * 1e3:.0f} fF of wiring to the shifters. Edges of 0.1 ns and less left ngspice",
-              "* unable to converge on the step after an output change."]
-    drivers = {}
-    for instance_name, instance in module["cells"].items():
-        for pin, bits in instance["connections"].items():
-            if cells[instance["type"]]["pins"][pin]["direction"] == "output":
-                for bit in bits:
-                    drivers[bit] = (instance["type"], pin)
-    for name, bits in outputs:
-        for bit in bits:
-            pin = cells[drivers[bit][0]]["pins"][drivers[bit][1]]
-            rise = edge(pin, "rise_transition", loads[bit] + OUTPUT_WIRE_PF)
-            fall = edge(pin, "fall_transition", loads[bit] + OUTPUT_WIRE_PF)
-            lines.append(f".model ctrl_out_{names[bit]} dac_bridge out_low=0 out_high={{vdd_core}} "
-                         f"out_undef={{0.5*vdd_core}} t_rise={spice_number(rise)} t_fall={spice_number(fall)}")
-            lines.append(f"aout_{names[bit]} [{digital[bit]}] [{names[bit]}] ctrl_out_{names[bit]}")
 
     lines += ["", "* cells, each model at the largest load that the cell drives here"]
     ties = set()
@@ -402,6 +422,38 @@ def write_netlist(module, cells, out):
     out.write_text("\n".join(lines))
 
 
+def write_cosim(module, cells, out):
+    """Write ctrl as the d_cosim library of the mapped netlist, behind the bridges of the gates."""
+    module = untie(module, cells)
+    interface = Interface(module, cells)
+    digital = interface.digital
+    output_bits = [bit for _, bits in interface.outputs for bit in bits]
+    clock_to_output = max(delay(interface.drivers[bit], kind, interface.loads[bit])
+                          for bit in output_bits for kind in ("cell_rise", "cell_fall"))
+
+    # rtl/ctrl_cosim.v packs the ports in reverse order, most significant bit first
+    inputs = [digital[bit] for _, bits in reversed(interface.inputs) for bit in reversed(bits)]
+    outputs = [digital[bit] for _, bits in reversed(interface.outputs) for bit in reversed(bits)]
+    lines = [
+        "* ctrl as the mapped netlist in Verilator through d_cosim, written by rtl/ctrl_gates.py from rtl/ctrl.sv",
+        f"* bridges as in the XSPICE gates; the library is {COSIM_LIBRARY.replace('$ROOT/', '')} (make ctrl-cosim)",
+        "",
+        interface.subcircuit(),
+        "",
+        *interface.bridges(),
+        "",
+        "* the netlist behind rtl/ctrl_cosim.v",
+        "* Verilator runs it without delays, so every output moves the slowest output flop's clock",
+        "* to output delay after its input event.",
+        f".model ctrl_gates_cosim d_cosim simulation=\"{COSIM_LIBRARY}\" delay={spice_number(clock_to_output)}",
+        f"acosim [{' '.join(inputs)}] [{' '.join(outputs)}] ctrl_gates_cosim",
+        "",
+        ".ends ctrl",
+        "",
+    ]
+    out.write_text("\n".join(lines))
+
+
 def gate_model(cell):
     """Model name of a kit cell, kept apart from the kit's own subcircuit of that name."""
     return "gate_" + cell.removeprefix("sg13g2_")
@@ -429,12 +481,15 @@ def main_with(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=ROOT / "netlist" / "ctrl.spice")
     parser.add_argument("--verilog", type=Path, help="also write the mapped netlist as Verilog")
+    parser.add_argument("--cosim", type=Path, help="also write ctrl around the d_cosim library of that netlist")
     arguments = parser.parse_args(argv)
 
     module = synthesise(SOURCE, LIBERTY, arguments.verilog)
     # the core buffer that each output drives is read with the mapped cells
     cells = read_cells(LIBERTY.read_text(), {cell["type"] for cell in module["cells"].values()} | {OUTPUT_LOAD})
     write_netlist(module, cells, arguments.out)
+    if arguments.cosim:
+        write_cosim(module, cells, arguments.cosim)
     print(f"{len(module['cells'])} cells written to {arguments.out}")
 
 

@@ -2,15 +2,34 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 NGSPICE ?= ngspice
 CELL_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+CELL_LIBERTY = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 
-.PHONY: ctrl-netlist ctrl-tb ctrl-gates ctrl-logic logic
+.PHONY: ctrl-netlist ctrl-cosim ctrl-tb ctrl-gates ctrl-logic logic
 
 # ctrl on the kit's cells, as XSPICE gates for the whole-circuit decks and as Verilog
 # netlist/ctrl.spice is committed; signoff compares it with the copy built here
 ctrl-netlist: build/ctrl.spice
-build/ctrl.spice build/ctrl_gates.v &: rtl/ctrl.sv rtl/ctrl_gates.py
+build/ctrl.spice build/ctrl_gates.v build/ctrl_cosim.spice &: rtl/ctrl.sv rtl/ctrl_gates.py
 	mkdir -p build
-	python3 rtl/ctrl_gates.py --out build/ctrl.spice --verilog build/ctrl_gates.v
+	python3 rtl/ctrl_gates.py --out build/ctrl.spice --verilog build/ctrl_gates.v --cosim build/ctrl_cosim.spice
+
+# the same netlist as a d_cosim library for the scan deck
+# Verilator cannot read the kit's cell models, so Yosys gives each cell its Liberty function and
+# flattens. The clock gates have no function there and are skipped; hierarchy fails on any cell
+# left undefined.
+ctrl-cosim: build/ctrl_cosim/ctrl_cosim.so build/ctrl_cosim.spice
+build/ctrl_cosim/ctrl_flat.v: build/ctrl_gates.v
+	mkdir -p $(@D)
+	yosys -q -p "read_liberty -ignore_miss_func $(CELL_LIBERTY); read_verilog $<; \
+	  hierarchy -check -top ctrl; flatten; opt_clean -purge; write_verilog -noattr $@"
+
+# vlnggen exits 0 even when Verilator fails, so the library itself is the proof
+build/ctrl_cosim/ctrl_cosim.so: build/ctrl_cosim/ctrl_flat.v rtl/ctrl_cosim.v
+	rm -rf $@ $(@D)/ctrl_cosim_obj_dir
+	cd $(@D) && $(NGSPICE) $(VLNGGEN) -- --top-module ctrl_cosim -Wno-fatal \
+	  $(CURDIR)/rtl/ctrl_cosim.v ctrl_flat.v > vlnggen.log 2>&1
+	test -f $@
 
 # runs a compiled bench into the log $(1), which must report no failure and no unknown output
 define run-bench

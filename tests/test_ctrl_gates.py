@@ -81,15 +81,18 @@ def test_gate_netlist_passes_the_bench(tmp_path):
     assert "unknown_outputs = 0" in output.splitlines(), output
 
 
-def test_xspice_gates_time_the_pins(tmp_path):
-    deck = tmp_path / "pins.sp"
-    deck.write_text("ctrl as XSPICE gates\n"
-                    f".include {ROOT / 'netlist' / 'ctrl.spice'}\n" + (CASES / "ctrl_pins.sp").read_text())
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
-                          env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
+def pin_figures(folder, title, subcircuit):
+    """Figures of tests/cases/logic/ctrl_pins.sp on one form of the subcircuit ctrl."""
+    deck = folder / "pins.sp"
+    deck.write_text(f"{title}\n{subcircuit}\n" + (CASES / "ctrl_pins.sp").read_text())
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
     assert done.returncode == 0, done.stdout + done.stderr
-    figures = {match[1]: float(match[2]) for line in done.stdout.splitlines()
-               if (match := FIGURE.match(line.strip()))}
+    return {match[1]: float(match[2]) for line in done.stdout.splitlines()
+            if (match := FIGURE.match(line.strip()))}, done.stdout + done.stderr
+
+
+def check_pin_timing(figures):
     # the clock reaches the gates at the first timepoint past its crossing, up to 10 ns late here
     assert 3990 < figures["enable_ready_ns"] < 4010
     for name in ("early_change_ready_ns", "change_ready_ns"):
@@ -100,6 +103,11 @@ def test_xspice_gates_time_the_pins(tmp_path):
         assert 25 < figures[name] < 37
     assert figures["others_max"] == 0.0
     assert figures["on_sum_max"] == pytest.approx(1.2, abs=1e-3)
+
+
+def test_xspice_gates_time_the_pins(tmp_path):
+    figures, _ = pin_figures(tmp_path, "ctrl as XSPICE gates", f".include {ROOT / 'netlist' / 'ctrl.spice'}")
+    check_pin_timing(figures)
 
 
 # tie cells, which the flow needs, fold back into constants
