@@ -1,14 +1,27 @@
 Logic in the whole-circuit runs
 ===============================
 
-The control logic acts in the whole-circuit decks (settle, scan, startup, idd, leak and
-charge) as XSPICE gates on the kit's sg13g2 cells, inside ngspice. ``rtl/ctrl_gates.py`` runs
-Yosys on ``rtl/ctrl.sv`` (``read_slang``, ``synth``, then ``dfflibmap`` and ``abc`` on
-``sg13g2_stdcell_typ_1p20V_25C.lib``) and types the mapped netlist out as
-``netlist/ctrl.spice``, 87 cells. Each combinational cell becomes a ``d_lut`` whose table is
-the cell's Liberty function, and each ``sg13g2_dfrbpq_1`` a ``d_dff`` cleared by its
-``RESET_B``. Delays are read from the same library at 0.1 ns input slew and the load that
-the cell drives here (fanout pins plus 5 fF of wire). The typical library serves every
+The control logic acts in the whole-circuit decks as the netlist that Yosys maps onto the
+kit's sg13g2 cells, which is also the netlist that the flow places (``build/ctrl_gates.v``).
+The scan deck runs that netlist in Verilator through ``d_cosim``, and the other decks run it
+as XSPICE gates inside ngspice.
+
++---------------------------------------+-----------------------------+----------------------------+
+| Deck                                  | Form of the logic           | Included after the harness |
++=======================================+=============================+============================+
+| settle, startup, idd, leak, charge,   | XSPICE gates                | ``netlist/ctrl.spice``     |
+| datasheet_settle                      |                             |                            |
++---------------------------------------+-----------------------------+----------------------------+
+| scan                                  | ``build/ctrl_gates.v`` in   | ``build/ctrl_cosim.spice`` |
+|                                       | Verilator through d_cosim   |                            |
++---------------------------------------+-----------------------------+----------------------------+
+
+``rtl/ctrl_gates.py`` runs Yosys on ``rtl/ctrl.sv`` (``read_slang``, ``synth``, then
+``dfflibmap`` and ``abc`` on ``sg13g2_stdcell_typ_1p20V_25C.lib``) and types the mapped
+netlist out as ``netlist/ctrl.spice``, 87 cells. Each combinational cell becomes a ``d_lut``
+whose table is the cell's Liberty function, and each ``sg13g2_dfrbpq_1`` a ``d_dff`` cleared
+by its ``RESET_B``. Delays are read from the same library at 0.1 ns input slew and the load
+that the cell drives here (fanout pins plus 5 fF of wire). The typical library serves every
 corner, because the logic's timing enters no analog figure. The flow's slack rows judge that
 timing.
 
@@ -18,8 +31,9 @@ is the driving cell's transition into the core buffer and an estimated 100 fF of
 the shifters (0.54 ns to 0.72 ns full swing), into the kit's ``sg13g2_buf_1`` in transistors,
 which drives the level shifters as before. The clock is a 20 MHz sinusoid through 1 kOhm,
 which makes no breakpoint, and the decks move their pins half a period away from its rising
-crossings. ``bench/harness.inc`` holds this set-up once for all six decks, and those that
-move en or sel hold the timestep to 2 ns.
+crossings. ``bench/harness.inc`` holds this set-up once for all six decks, and each deck
+includes one form of the subcircuit ``ctrl`` after it. The decks that move en or sel hold the
+timestep to 2 ns.
 
 +-------------------------------+-------------------------------------------------------------+
 | Check                         | What it runs                                                |
@@ -39,6 +53,77 @@ move en or sel hold the timestep to 2 ns.
 | ``make ctrl-logic``           | the gates with the level shifters (``bench/ctrl_logic.sp``),|
 |                               | by hand                                                     |
 +-------------------------------+-------------------------------------------------------------+
+| ``tests/test_ctrl_cosim.py``  | the flattened netlist has every register and no cell, and   |
+|                               | passes ``rtl/ctrl_tb.sv`` in Icarus; the library is newer   |
+|                               | than its sources and loads; ``build/ctrl_cosim.spice`` has  |
+|                               | the bridges of ``netlist/ctrl.spice`` and the wrapper's     |
+|                               | port order, and times the pins as the gates do in ngspice   |
++-------------------------------+-------------------------------------------------------------+
+
+The placed netlist in the scan
+------------------------------
+
+``make ctrl-cosim``, on which ``make test`` and ``make scan`` depend, builds the scan's logic
+under ``build/``. The kit's Verilog cells do not serve in Verilator (see the failure notes), so
+Yosys first reads ``sg13g2_stdcell_typ_1p20V_25C.lib`` without ``-lib``, which turns each
+cell into a module of its Liberty function, then reads
+``build/ctrl_gates.v``, flattens it and writes ``build/ctrl_cosim/ctrl_flat.v``. That netlist
+holds the 23 registers, each with its asynchronous clear, and the gates' logic, and no cell.
+The library's clock-gating cells have no function on their internal latch pin, so
+``read_liberty`` runs with ``-ignore_miss_func`` and skips them, and ``hierarchy -check``
+fails the build if the netlist uses a cell that is left undefined. ``vlnggen`` then builds
+``build/ctrl_cosim/ctrl_cosim.so`` from it behind ``rtl/ctrl_cosim.v``, the wrapper of the
+logic bench.
+
+``rtl/ctrl_gates.py`` writes ``build/ctrl_cosim.spice`` with ``netlist/ctrl.spice`` from the
+same synthesis. It is a subcircuit ``ctrl`` with the same ports and the same input and output
+bridges as the gates, around one ``d_cosim`` instance that loads
+``$ROOT/build/ctrl_cosim/ctrl_cosim.so``, and signoff puts the project's root in place of
+``$ROOT``. Verilator runs the netlist without delays, so each output moves 246.5 ps after the
+input event that caused it, the clock-to-output delay of the slowest output register at its
+own load. The gates take one delay for each cell type at the largest load that it drives
+(505.9 ps rising for ``sg13g2_dfrbpq_1``), so the scan's outputs move about 0.26 ns earlier
+after a clock edge. Verilator keeps no time of its own and runs only when an input changes, so
+the time reversal of the Icarus shim described below cannot occur.
+
+The figures below come from one run of each form with ``signoff sim signoff/akamux.toml scan
+--corner typ --out RUN -j 1``: the co-simulation at commit ab2ec9d, and the XSPICE gates on
+the deck of commit f371721, whose scan deck and harness were those of ab2ec9d's parent. Both
+simulate the schematic with the core extracted from its layout, and both met the rows
+function_typ and function. Neither log holds a co-simulation message (time reversal, time
+behind vtime, impossible delay, output in the past, port mismatch, load failure or queue
+overflow) or any warning. Each run took about 172 s of wall time.
+
++----------------------------+--------------------------------+--------------------------------+
+| Figure                     | Verilator through d_cosim      | XSPICE gates                   |
++============================+================================+================================+
+| worst_error_mv             | -0.2791                        | -0.2791                        |
++----------------------------+--------------------------------+--------------------------------+
+| pad_v_0 to pad_v_7 (V)     | 0.1997216, 1.399725, 0.5997221,| the same to the digits printed |
+|                            | 0.999725, 0.3497209, 1.249726, |                                |
+|                            | 0.7997231, 0.4997226           |                                |
++----------------------------+--------------------------------+--------------------------------+
+| ready1 (us)                | 17.66459                       | 17.66506                       |
++----------------------------+--------------------------------+--------------------------------+
+| ready2 (us)                | 20.06502                       | 20.06537                       |
++----------------------------+--------------------------------+--------------------------------+
+| ready3 (us)                | 22.56507                       | 22.56414                       |
++----------------------------+--------------------------------+--------------------------------+
+| ready4 (us)                | 25.06397                       | 25.06518                       |
++----------------------------+--------------------------------+--------------------------------+
+| ready5 (us)                | 27.56437                       | 27.56476                       |
++----------------------------+--------------------------------+--------------------------------+
+| ready6 (us)                | 30.06381                       | 30.06530                       |
++----------------------------+--------------------------------+--------------------------------+
+| ready7 (us)                | 32.56516                       | 32.56535                       |
++----------------------------+--------------------------------+--------------------------------+
+| ready8 (us)                | 35.06465                       | 35.06423                       |
++----------------------------+--------------------------------+--------------------------------+
+
+The ready edges of the two forms differ by 1.5 ns at most. The clock reaches the logic at
+the first timepoint past its crossing, and the two runs take different timepoints, so the
+difference has no sign. The pad values, read at those edges after 2 us of settling, agree.
+The scan at slow and fast has not been run with the co-simulation.
 
 Time reversal in the Icarus co-simulation
 -----------------------------------------
@@ -71,7 +156,8 @@ Repeated runs
 
 Each row below was run twice with ``signoff sim signoff/akamux.toml settle --corner CORNER
 --at temp=TEMP -j 1`` and ``signoff sim signoff/akamux.toml scan --corner CORNER -j 1``, on
-one ngspice thread with a fixed seed. The figures come from the schematic, with the core
+one ngspice thread with a fixed seed, while every whole-circuit deck still ran the XSPICE
+gates. The figures come from the schematic, with the core
 extracted from its layout. Every run finished, and the two runs of each row gave the same
 figures to the digits that ``meas`` keeps (10 ps for the settling times) and the same number
 of timepoints. An earlier pair of runs of the same rows, on the schematic core before its

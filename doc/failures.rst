@@ -210,6 +210,18 @@ Global density rules on the placed logic
    ``densityRules=false``, and every other rule of the deck finds nothing (``signoff sim
    signoff/akamux.toml flow``).
 
+Placed netlist still in Verilator with the kit's cells
+   ``vlnggen`` built a library from ``build/ctrl_gates.v`` with the kit's
+   ``sg13g2_stdcell.v`` and ``sg13g2_udp.v`` (Verilator 5.046, 74 warnings that a specify
+   block was ignored, no error), but with the pin stimulus of ``tests/test_ctrl_gates.py`` no
+   output ever rose. Cause: each flop of the kit takes its clock and data through the nets
+   ``delayed_CLK`` and ``delayed_D``, which only the ``$setuphold`` checks of the specify block
+   drive, and Verilator ignores specify blocks. Icarus with ``-gno-specify`` joins those nets to
+   the pins. Fix: Yosys gives each cell its Liberty function and flattens the netlist before
+   Verilator reads it (``make ctrl-cosim``). Its first ``read_liberty`` stopped at
+   ``sg13g2_lgcp_1`` ("Missing function on output int_GATE"), a clock-gating cell that ctrl
+   does not use, so it runs with ``-ignore_miss_func``.
+
 Supply rejection at DC below its design target at fast
    ``make datasheet-plots`` at commit a7c551d (``signoff sim bench/datasheet.toml psrr``,
    extracted core, each corner at its own temperature) reads 65.1 dB at 10 Hz at fast (ff,

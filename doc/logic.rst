@@ -237,9 +237,11 @@ Flow
 stock OpenROAD-flow-scripts flow of ``$FLOW_HOME`` on the ihp-sg13g2 platform, with
 ``flow/config.mk`` and the SDC ``flow/ctrl.sdc``, in the folder that it is given (signoff's
 run folder, or ``build/flow``). It gives the flow ``build/ctrl_gates.v`` as its netlist
-(``make ctrl-netlist``), which is the netlist that ``rtl/ctrl_gates.py`` also types out into
-``netlist/ctrl.spice``, so the logic that is placed is the logic that every whole-circuit deck
-simulates. The synthesis puts the kit's tie cells in place of constants, because the router
+(``make ctrl-netlist``), so the logic that is placed is the logic that every whole-circuit deck
+simulates. The scan deck runs that file itself in Verilator through ``d_cosim``
+(``make ctrl-cosim``), and the other whole-circuit decks run the XSPICE gates that
+``rtl/ctrl_gates.py`` types out from the same synthesis into ``netlist/ctrl.spice`` (see Logic
+in the whole-circuit runs). The synthesis puts the kit's tie cells in place of constants, because the router
 cannot take a constant net, and the XSPICE writer folds them back into constants, so
 ``netlist/ctrl.spice`` did not change.
 
@@ -253,8 +255,9 @@ delay cell, 112 cells in all on a die of 105.5 um x 105.5 um.
 +------------------------+--------------------------------+------------------------------------------+
 | Variable               | Value                          | Reason                                   |
 +========================+================================+==========================================+
-| SYNTH_NETLIST_FILES    | build/ctrl_gates.v             | the netlist that the whole-circuit decks |
-|                        |                                | simulate as netlist/ctrl.spice           |
+| SYNTH_NETLIST_FILES    | build/ctrl_gates.v             | the netlist that the scan deck simulates |
+|                        |                                | and the other whole-circuit decks as     |
+|                        |                                | netlist/ctrl.spice                       |
 +------------------------+--------------------------------+------------------------------------------+
 | CORNERS                | slow fast                      | the stock flow repairs one corner unless |
 |                        |                                | it is given both                         |

@@ -15,9 +15,10 @@ build/ctrl.spice build/ctrl_gates.v build/ctrl_cosim.spice &: rtl/ctrl.sv rtl/ct
 	python3 rtl/ctrl_gates.py --out build/ctrl.spice --verilog build/ctrl_gates.v --cosim build/ctrl_cosim.spice
 
 # the same netlist as a d_cosim library for the scan deck
-# Verilator cannot read the kit's cell models, so Yosys gives each cell its Liberty function and
-# flattens. The clock gates have no function there and are skipped; hierarchy fails on any cell
-# left undefined.
+# Verilator drops the specify blocks of the kit's Verilog cells, and with them the only drivers
+# of the flops' delayed clock and data, so Yosys gives each cell its Liberty function instead.
+# The clock gates have no function there and are skipped; hierarchy fails on any cell left
+# undefined.
 ctrl-cosim: build/ctrl_cosim/ctrl_cosim.so build/ctrl_cosim.spice
 build/ctrl_cosim/ctrl_flat.v: build/ctrl_gates.v
 	mkdir -p $(@D)

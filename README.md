@@ -81,6 +81,7 @@ off. Rows not yet met, and parts not yet built, are listed in signoff/pending.
 Other targets: `make gmid` (curve families into build/gmid), `make size-check`,
 `make trim-sweep` (code sweep of the trim DAC into doc/trim_sweep.rst), `make ctrl-tb`,
 `make ctrl-netlist` (the control logic on the kit's cells, as XSPICE gates and as Verilog),
+`make ctrl-cosim` (that Verilog netlist flattened and built as the scan deck's `d_cosim` library),
 `make ctrl-gates` (the logic's testbench on that netlist), `make ctrl-logic` (the gates with
 the level shifters in ngspice), `make logic` (the logic's bench around the Verilog-A model
 and its reset test, see doc/logic.rst), `make flow` (the stock OpenROAD flow of the logic into
