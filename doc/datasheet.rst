@@ -137,7 +137,7 @@ is up (bench/startup.sp), and rst_n and en rise after vdd_core is up.
 Electrical characteristics
 --------------------------
 
-Unless stated otherwise the figures come from the CI run of commit b09660d: ``make test`` on
+Unless stated otherwise the figures come from the CI run of commit 2c9db24: ``make test`` on
 a clean clone through ``.ci/run``, which ran ``signoff run signoff/akamux.toml``. They were
 read from its spec/values.csv with ``make datasheet-figures VALUES=...`` (datasheet/figures.py)
 and, for figures that a bench prints but no row judges, with ``datasheet/figures.py --printed
@@ -323,7 +323,7 @@ sel edge, with 42245 checks and no failure. tests/test_ctrl_gates.py times the s
 on the gate netlist in ngspice. The ready output rises about 1.4 us after the slowest
 whole-circuit settling time above.
 
-The logic's own checks ran in the CI run of commit CIRUN. The logic bench
+The logic's own checks ran in the CI run of commit 2c9db24. The logic bench
 (``signoff sim signoff/akamux.toml logic``, rtl/logic_bench.py) runs rtl/ctrl.sv in Verilator
 through ngspice's d_cosim around the Verilog-A model of mux and buffer, with a 100 kOhm tester
 load to 2.5 V on the pad. It selects every channel in a scrambled order, moves sel near a clock
@@ -409,7 +409,8 @@ within -0.27 mV to 0.37 mV at -40 C and 125 C against the specification's 2 mV.
 The same search was run on the Verilog-A model by ``make model-trim``
 (trim/production.py, doc/production_trim.rst), as a tester would run it. Each of the 90 parts
 is the model with one transistor sample's untrimmed offset at 27 C and 3.3 V from the CI run of
-commit b09660d, at the parameters that the model bench takes at its corner. The tester forces
+commit b09660d (the CI run of commit 2c9db24 gave the same 90 figures), at the parameters
+that the model bench takes at its corner. The tester forces
 the channel to 0.8 V in 100 uV steps, reads the pad in 10 uV steps with 20 uV rms of seeded
 noise, averages four readings a step and passes a part whose last reading lies within 0.3 mV.
 Every part passed in six tester steps, with codes 22 to 36 and a trimmed model offset of
@@ -431,7 +432,19 @@ step into 20 pF and the pad on both the model and the transistors.
 | Corner | Model settling    | Transistor        | Error, worst    | Slew rate, rise  |
 |        | (us), rise / fall | settling (us)     | edge            | / fall (V/us)    |
 +========+===================+===================+=================+==================+
-MODELROWS
+| typ    | 0.514 / 0.500     | 0.524 / 0.486     | +2.77 % (fall)  | 4.29 / 4.54      |
++--------+-------------------+-------------------+-----------------+------------------+
+| slow   | 0.516 / 0.506     | 0.535 / 0.497     | -3.56 % (rise)  | 3.99 / 4.14      |
++--------+-------------------+-------------------+-----------------+------------------+
+| fast   | 0.502 / 0.494     | 0.520 / 0.478     | +3.46 % (fall)  | 4.84 / 5.01      |
++--------+-------------------+-------------------+-----------------+------------------+
+
+The figures come from the model bench in the CI run of commit 2c9db24, each corner at its
+own supply and temperature, with the core extracted and the other blocks as schematics. The
+specification allows the model's settling time to differ from the transistors' by 15 % on
+either edge. The slew rate is read from the bench's slewing run of the buffer in transistors.
+The model's records (settling against step and load, supply rejection to 100 MHz and the
+scan of all 64 trim codes) are in doc/model.rst.
 
 Curves
 ------
@@ -469,7 +482,7 @@ print equal those of the CI run at the same corner and temperature.
 .. figure:: offset_histogram.png
 
    Offset before trim (mid code) and after trim at each corner, from the rows
-   offset_untrimmed and offset_trimmed of the CI run of commit b09660d (whole circuit with the
+   offset_untrimmed and offset_trimmed of the CI run of commit 2c9db24 (whole circuit with the
    core extracted), plotted by ``datasheet/plot_offset.py`` in ``make datasheet-plots`` with
    VALUES set to that run's spec/values.csv. Each of the 30 samples gives a figure at 0.2 V, 0.8 V and 1.4 V at -40 C and
    at 125 C. values.csv lists a value that repeats within one run once, so a corner can show

@@ -192,7 +192,8 @@ CI far over its 30 minutes
    small after an output edge of the gates), so the decks that move en or sel keep 2 ns. The
    clean-clone CI run of commit 9bbf4b9 then took 1716 s for ``make test``, 20 minutes of it
    in the offset runs; that of commit b38e621 took 1573 s for ``make test``, 1449 s of it in
-   the specification rows.
+   the specification rows. With the model, logic and flow benches and two more planted
+   faults, that of commit 2c9db24 took 1392 s, 1238 s of it in the specification rows.
 
 Flow stopped at the netlist's constant
    The stock flow on ``build/ctrl_gates.v`` stopped in global routing with DRT-0305 (net

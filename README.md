@@ -22,18 +22,21 @@ main figure is an offset of at most 2 mV after a production trim at 27 C and 3.3
 
 ## Results
 
-The figures below come from the CI run of `make test` on a clean clone of commit b38e621 on
+The figures below come from the CI run of `make test` on a clean clone of commit 2c9db24 on
 2026-12-25 (`signoff run signoff/akamux.toml`, 8 cores). The rows marked "extracted core"
 simulate the drawn core (ota, outstage and trim DAC) from its extracted netlist with the
-other blocks as schematics; every other row simulates the schematics. That run ended in
-SIGNOFF OPEN: every row below was met, and the rows still open are those of the model, the
-logic's bench and flow listed with their reasons in signoff/pending. `make test` took
-1573 s of wall time (26.2 minutes, 1449 s of it in the specification rows), against the
-30 minutes aimed at. `signoff run signoff/core.toml` passes (SIGNOFF PASS: DRC, LVS,
-extraction, the core step row and the layout fault). In the offset row, 20 of the 180 runs
-repeated a stopped transient with smaller steps (6 searches and 17 measurements, one
-measurement twice); in the drift row, 2 of the 6 runs did (one search twice, one reference
-measurement once). Every run finished.
+other blocks as schematics; every other row simulates the schematics or, for the logic rows,
+the control logic itself. That run ended in SIGNOFF PASS: every row below was met and each of
+the three planted faults of the macro was caught (the dead-time slip by logic_bench with 13
+failures, the half-size Miller capacitor by phase_margin at 35.0 deg to 47.4 deg, the Miller
+capacitance returned to the PMOS cascode by psrr at 29.8 dB to 34.2 dB). `make test` took
+1392 s of wall time (23.2 minutes, 1238 s of it in the specification rows and 48 s in the
+faults), against the 30 minutes aimed at. `signoff run signoff/core.toml` passes (SIGNOFF
+PASS: DRC, LVS, extraction, the core step row and the layout fault). In the offset row, 20 of
+the 180 runs repeated a stopped transient with smaller steps (6 searches and 17 measurements,
+one measurement twice); in the drift row, 2 of the 6 runs did (one search twice, one
+reference measurement once). Every run finished. The differential sense mode is not built
+and stays in signoff/pending; no row of the specification judges it.
 
 | Row | Limit | typ | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -55,13 +58,21 @@ measurement once). Every run finished.
 | hbm_pad (V), own | at most 8 | 5.96 | 6.07 | 6.24 | schematic | met |
 | hbm_vddio (V), own | at most 8 | 4.10 | 4.03 | 4.53 | schematic | met |
 | clamp_ramp (uA), own | at most 10 | 2.62 | 3.15 | 2.57 | schematic | met |
+| model_settling (%) | within 15 | 2.77 | -3.56 | 3.46 | model against the extracted core | met |
+| logic_bench (failures) | 0 | 0 | | | logic RTL in Verilator around the model | met |
+| logic_reset (unknown outputs) | 0 | 0 | | | RTL and synthesised netlist in Icarus | met |
+| flow_violations | 0 | 0 | | | ctrl after the stock OpenROAD flow | met |
+| slack_slow (ns) | at least 0 | 0.318 | | | slow library, 5 % derate | met |
+| slack_fast (ns) | at least 0 | 0.077 | | | fast library, 5 % derate | met |
 
 The whole-circuit rows (settling, function, startup, pad_leakage, supply_current) and the
 offset rows take the core from its extraction through the core cell; the mux, bias, level
 shifters, core-supply detector and pad protection are schematics with estimated wire loads.
-The Verilog-A model and the logic's bench, reset test and flow are not built yet, so their
-rows are pending. doc/datasheet.rst gives the macro's figures from the CI run of commit
-b09660d.
+The scan (function_typ and function) runs the synthesised netlist of the control logic in
+Verilator through d_cosim, and the other whole-circuit decks run the same netlist as XSPICE
+gates (doc/cosim.rst). The logic rows print no corner: the logic bench runs at the model's
+typical parameters and the flow times the slow and fast libraries itself. doc/datasheet.rst
+gives the macro's figures from the same CI run.
 
 ## Use
 
