@@ -355,6 +355,21 @@ def instance_params(model):
     return " ".join(f"{name}={value:.6g}" for name, value in model.items())
 
 
+def read_params(run):
+    """The parameters in model.params of a model bench run's folder, and the corner that set them."""
+    found = sorted(Path(run).glob("spec/model/*/model.params"))
+    if len(found) != 1:
+        raise BenchError(f"{run}: expected one model.params of the model bench, found {len(found)}")
+    values = {}
+    for item in found[0].read_text().split():
+        name, _, value = item.partition("=")
+        try:
+            values[name] = float(value)
+        except ValueError as error:
+            raise BenchError(f"{found[0]}: '{item}'") from error
+    return values, found[0].parent.name
+
+
 def main():
     if sys.argv[1:]:
         print(f"model bench: unknown arguments {' '.join(sys.argv[1:])}", file=sys.stderr)

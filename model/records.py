@@ -14,7 +14,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.bench import BenchError, printed, run  # noqa: E402
+from model.bench import BenchError, printed, read_params, run  # noqa: E402
 from model.measure import MeasureError, edges, read_table, settling  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,21 +30,6 @@ SUPPLY_LEVELS = (0.2, 0.8, 1.4)
 SUPPLY_POINTS = (10, 100, 1e3, 1e4, 1e5, 1e6, 1e7, 1e8)
 SELECT_US = (2.0, 12.0)
 DEAD_US = 0.1
-
-
-def parameters(folder):
-    found = sorted(Path(folder).glob("spec/model/*/model.params"))
-    if len(found) != 1:
-        raise BenchError(f"{folder}: expected one model.params of the model bench, found {len(found)}")
-    text = found[0].read_text().split()
-    values = {}
-    for item in text:
-        name, _, value = item.partition("=")
-        try:
-            values[name] = float(value)
-        except ValueError as error:
-            raise BenchError(f"{found[0]}: {item}") from error
-    return values, found[0].parent.name
 
 
 def commit():
@@ -194,7 +179,7 @@ def main():
     try:
         if not OSDI.is_file():
             raise BenchError(f"no {OSDI}; run make model")
-        values, corner = parameters(args.run)
+        values, corner = read_params(args.run)
         text = [source(args, corner), ""]
         if args.record == "model-settling":
             rows = []

@@ -19,6 +19,23 @@ setup_ns = {setup}
 hold_ns = {hold}
 """
 
+# the parts of a KLayout report database that the flow reads, in the form its DRC run writes
+DRC_ITEM = """  <item>
+   <category>'{rule}'</category>
+   <cell>ctrl</cell>
+   <multiplicity>1</multiplicity>
+   <values>
+    <value>polygon: (0,0;0,105.51;105.51,105.51;105.51,0)</value>
+   </values>
+  </item>
+"""
+
+
+def drc_report(rules):
+    items = "".join(DRC_ITEM.format(rule=rule) for rule in rules)
+    return ('<?xml version="1.0" encoding="utf-8"?>\n<report-database>\n <top-cell>ctrl</top-cell>\n'
+            f' <items>\n{items} </items>\n</report-database>\n')
+
 # routing and antenna reports
 
 def test_route_violations_known_answer():
@@ -46,12 +63,12 @@ def test_antenna_count_missing_fails(text):
 # KLayout DRC
 
 def test_drc_items_counted():
-    assert ctrl_flow.drc_violations((FIXTURES / "drc_density.lyrdb").read_text()) == 3
-    assert ctrl_flow.drc_violations((FIXTURES / "drc_clean.lyrdb").read_text()) == 0
+    assert ctrl_flow.drc_violations(drc_report(["AFil.g/g1", "AFil.g2/g3", "GFil.g"])) == 3
+    assert ctrl_flow.drc_violations(drc_report([])) == 0
 
 
 def test_truncated_drc_report_fails():
-    text = (FIXTURES / "drc_density.lyrdb").read_text()
+    text = drc_report(["AFil.g/g1", "AFil.g2/g3", "GFil.g"])
     with pytest.raises(FlowError):
         ctrl_flow.drc_violations(text[:len(text) // 2])
 

@@ -16,6 +16,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from model.bench import BenchError as ModelBenchError, read_params  # noqa: E402
 from trim.offset import ROOT, BenchError, Spice, measure_value  # noqa: E402
 from trim.search import BITS, MID_CODE, TrimError, search  # noqa: E402
 
@@ -148,24 +149,14 @@ class ModelPlant:
         self.spice.close()
 
 
-def read_parameters(path):
-    """The model's instance parameters from a model bench run's model.params, or its run folder."""
-    path = Path(path)
-    if path.is_dir():
-        found = sorted(path.glob("spec/model/*/model.params"))
-        if len(found) != 1:
-            raise ProductionError(f"{path}: expected one model.params of the model bench, found {len(found)}")
-        path = found[0]
-    text = path.read_text().split()
-    parameters = {}
-    for item in text:
-        name, _, value = item.partition("=")
-        try:
-            parameters[name] = float(value)
-        except ValueError as error:
-            raise ProductionError(f"{path}: '{item}'") from error
+def read_parameters(run):
+    """The model's instance parameters from a model bench run's folder."""
+    try:
+        parameters, _ = read_params(run)
+    except ModelBenchError as error:
+        raise ProductionError(str(error)) from error
     if "lsb" not in parameters:
-        raise ProductionError(f"{path}: no lsb")
+        raise ProductionError(f"{run}: no lsb")
     return parameters
 
 
@@ -245,7 +236,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--untrimmed", type=Path, default=ROOT / "trim" / "untrimmed_27c.csv")
     parser.add_argument("--parameters", nargs="+", required=True, metavar="CORNER=PATH",
-                        help="a model bench run folder, or its model.params, for each corner")
+                        help="a model bench run folder for each corner")
     parser.add_argument("--runs", required=True, help="the model bench runs, as named in the report")
     parser.add_argument("--osdi", type=Path, default=ROOT / "build" / "model" / "akamux.osdi")
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "production")
