@@ -13,8 +13,9 @@ export SPICE_USERINIT_DIR := $(CURDIR)/build/spice
 .PHONY: all scan test venv spiceinit model
 all: scan
 
-# whole-circuit channel scan at typical, through the control logic
-scan: venv spiceinit ctrl-cosim
+# whole-circuit channel scan at typical, through the control logic; the drawn core is
+# simulated from its layout and the configuration loads the compiled model
+scan: venv spiceinit ctrl-cosim layout model
 	signoff sim signoff/akamux.toml scan --corner typ
 
 test: venv spiceinit ctrl-netlist ctrl-cosim layout model
