@@ -5,6 +5,7 @@ import hashlib
 import os
 import re
 import subprocess
+import tempfile
 from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -189,7 +190,10 @@ class PCells:
             python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
             partial = path.with_suffix(".part.gds")
             arguments = [python, str(PCELL_SCRIPT), name, str(partial), *text.split()]
-            done = subprocess.run(arguments, capture_output=True, text=True)
+            # the kit's PCell library writes a fixed file name into the temporary directory
+            with tempfile.TemporaryDirectory(prefix="pcell_") as scratch:
+                done = subprocess.run(arguments, capture_output=True, text=True,
+                                      env={**os.environ, "TMPDIR": scratch})
             if done.returncode or not partial.exists():
                 raise SystemExit(f"core.py: the PCell {name} {text} failed:\n{done.stdout}{done.stderr}")
             os.replace(partial, path)
