@@ -77,8 +77,8 @@ gives the macro's figures from the same CI run.
 ## Use
 
 `make` creates the Python environment, the ngspice start-up file and the compiled control
-logic, then runs the whole-circuit channel scan at typical and prints the pad voltage of
-each channel (`pad_v_0` to `pad_v_7`).
+logic, draws the core layout and compiles the model, then runs the whole-circuit channel
+scan at typical and prints the pad voltage of each channel (`pad_v_0` to `pad_v_7`).
 
 `make test` draws the core layout, runs the unit tests, extracts the gm/ID tables and checks
 every netlist against the sizes derived from them, measures the layout with the project's own
