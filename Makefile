@@ -105,9 +105,15 @@ crossings: venv spiceinit
 LAYOUT_SOURCES = layout/core.py layout/pcell.py netlist/core.spice netlist/ota.spice \
   netlist/outstage.spice netlist/trimdac.spice
 .PHONY: layout rules layout-plot
-layout: build/layout/core.gds
+layout: build/layout/core_pex.spice
 build/layout/core.gds: $(VENV)/.done $(LAYOUT_SOURCES)
 	$(PYTHON) layout/core.py --out $@
+
+# The kit's Magic rules leave n-well junctions out, so the wells on signal nets get an
+# estimate from their drawn size; the configurations simulate this netlist as the extraction.
+build/layout/core_pex.spice: build/layout/core.gds layout/wells.py
+	signoff extract -D core_pex= signoff/core.toml core --out build/layout/extract --to build/layout/magic
+	$(PYTHON) layout/wells.py build/layout/magic/core.spice build/layout/core_wells.csv --out $@
 
 # the project's own measure of LU.b and the wide-line spacing rules
 rules: build/layout/core.gds

@@ -35,7 +35,7 @@ vtb5 tb5 0 0
 .param level=0.2
 vsense sense 0 {level}
 rsense sense inp 10k
-xota inp pad fold1 fold2 pgate ngate vbp vcp vbn vcn vabp vabn pd pdb vddio 0 ota
+xota inp pad fold1 fold2 pgate ngate vbp vcp vbn vcn vabp vabn wellq pd pdb vddio 0 ota
 xout pgate ngate fold2 pad vbp vbn vabp vabn pd pdb vddio 0 outstage
 xtrim fold1 fold2 t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 vbp vddio 0 trimdac
 xbias iref vbp vcp vbn vcn pd pdb vddio 0 bias

@@ -168,6 +168,39 @@ Supply rejection lost to the pair's well
    figure returned to 71 dB. Fix: the pair at L 3 um (110.8 um, 332 um2, inside the matching
    budget), giving 51.7 dB to 52.0 dB at every corner and temperature (psrr bench, signoff sim).
 
+Supply coupled through the pair's vddio well
+   The psrr row on the extracted core read 51.6 dB to 51.9 dB at 100 kHz and about 31 dB at
+   1 MHz (CI run of commit 2c9db24, ``make datasheet-plots`` at commit a7c551d), far below the
+   65 dB and 50 dB that the supply budget aims at. Cause: the pair's gate-to-bulk and overlap
+   capacitance, about 0.3 pF, couples its vddio well into the non-inverting input, which is
+   driven through the sense point's 10 kOhm. Fix: the pair's well (wellq) is fed from vddio
+   through rhigh (0.5 um x 60 um, 21 segments, about 4 MOhm at typ) and a cap_cmim of
+   80 um x 80 um, and tied to vddio in power-down so that it never lags the supply ramp. The
+   psrr bench on the schematic core then read 71.6 dB to 72.5 dB at typ (``signoff sim
+   signoff/akamux.toml psrr --corner typ --schematic``), and core_step 0.38 us to 0.42 us.
+
+Supply rejection at 1 MHz through the mux
+   With the quiet well in place, the macro driven through mux8 with its select lines from the
+   level shifters (psrr_mux bench) met 60 dB up to 100 kHz but read 44.3 dB to 46.4 dB at
+   1 MHz at typ and 43.3 dB to 45.7 dB at slow on the schematic, against the own row
+   psrr_1mhz (50 dB). Cause: the tail and trim units copy vbp against vddio, and the line's
+   estimated 100 fF of wiring to vss divides vddio onto their gates. The tail current then
+   ripples, and the fold mirror, whose pole is near 7 MHz, passes part of that common-mode
+   ripple to the output. Runs of the whole-macro deck with single paths moved to a quiet DC
+   source (typ, 27 C, schematic) gave 45.5 dB as drawn, 53.3 dB with no vbp wire load, and
+   48.6 dB with the mux's select lines and PMOS wells quiet. Three attempts:
+
+   1. the quiet well alone, as above: 43.3 dB worst (slow, 125 C, schematic);
+   2. a 6 pF cap_cmim from vbp to vddio in bias: 49.1 dB to 50.6 dB on the extracted core
+      (``signoff sim signoff/akamux.toml psrr_mux``, every corner and temperature);
+   3. the bypass at 80 um x 80 um (9.6 pF), and the mux's output-side PMOS switches in a
+      well of their own fed through rhigh (about 0.9 MOhm) and a 2 pF cap_cmim: 51.3 dB to
+      53.8 dB on the extracted core, with psrr_mux at 63.6 dB to 74.0 dB.
+
+   The third attempt is the design. A longer series switch in the vbp line (L 2 um to 8 um),
+   tried beside the second, made the figure worse (48.9 dB against 49.2 dB at typ and 125 C)
+   and was dropped.
+
 GBW below 3 MHz at slow and 125 C
    With the repaired core the loop crossed at 2.91 MHz at slow and 125 C. Fix: Cc from
    52 um x 52 um to 50 um x 50 um, giving 3.12 MHz there; the phase margin is 64.2 deg at fast
@@ -252,5 +285,5 @@ Supply rejection of the model below the psrr row
    reads 51.6 dB. At 10 MHz it then reads 20.3 dB against the transistor core's 18.5 dB
    (``make datasheet-plots`` at commit a7c551d), because its supply coupling is one DC term
    and two capacitors. Not fixed: the record keeps the mux, which the macro has, and the
-   model's figures above 1 MHz read about 2 dB high. The transistor macro with its mux has not
-   been run for supply rejection.
+   model's figures above 1 MHz read about 2 dB high. The transistor macro with its mux is
+   now run for supply rejection by the psrr_mux bench; the model has not been compared with it.

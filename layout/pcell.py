@@ -1,7 +1,7 @@
 """Writes one of the kit's PCells to a GDS file: pcell.py NAME OUT.gds key=value ...
 
 Runs under KLayout's Python ($PYTHON_EXE). core.py starts it once for each device size, so
-that the kit's PCells are generated one at a time.
+that the kit's PCells are generated one at a time, and gives each run a TMPDIR of its own.
 """
 
 import os

@@ -1,0 +1,4 @@
+.subckt core pgate vss
+.ends core
+.subckt other pgate vss
+.ends other
