@@ -126,14 +126,15 @@ layout-plot: build/layout/core.gds
 # VALUES is the values.csv of a whole signoff run of signoff/akamux.toml.
 DATASHEET = build/datasheet
 VALUES ?= build/signoff/akamux/spec/values.csv
+# the supply-rejection curves are written by the psrr_mux bench of that run
+PSRR_RUN ?= $(dir $(VALUES))psrr_mux
 .PHONY: datasheet-plots datasheet-figures
 datasheet-plots: venv spiceinit layout
-	signoff sim bench/datasheet.toml psrr --out $(DATASHEET)/psrr -j 2
 	signoff sim bench/datasheet.toml loop --out $(DATASHEET)/loop -j 2
 	signoff sim bench/datasheet.toml settle --corner typ --out $(DATASHEET)/settle -j 2
 	signoff sim bench/datasheet.toml noise --corner typ --out $(DATASHEET)/noise -j 2
 	$(PYTHON) trim/sweep.py --samples 3 --jobs 2 --work $(DATASHEET)/trim --out $(DATASHEET)/trim/trim_sweep.rst
-	$(PYTHON) datasheet/plot_psrr.py $(DATASHEET)/psrr/spec/psrr doc/psrr.png
+	$(PYTHON) datasheet/plot_psrr.py $(PSRR_RUN) doc/psrr.png
 	$(PYTHON) datasheet/plot_loop.py $(DATASHEET)/loop/spec/loop/typ doc/loop_gain.png
 	$(PYTHON) datasheet/plot_settle.py $(DATASHEET)/settle/spec/settle/typ doc/settling.png
 	$(PYTHON) datasheet/plot_offset.py $(VALUES) doc/offset_histogram.png

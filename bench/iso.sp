@@ -102,7 +102,11 @@ cload pad 0 20p
 cbondpad pad 0 0.25p
 
 .control
-save v(pad) v(sense1)
+save v(pad) v(muxout) v(sense0) v(sense1)
+
+* Only vectors made before the first analysis can be read from a later plot, so the
+* off-channel response is kept in one.
+let off_db = 0
 op
 let pad_dc_v = v(pad)
 print pad_dc_v
@@ -111,7 +115,18 @@ print pad_dc_v
 if abs(pad_dc_v - 0.8) < 0.01
   ac lin 1 10meg 10meg
   let isolation_db = -db(v(pad) / v(sense1))
-  print isolation_db
+  let isolation_muxout_db = -db(v(muxout) / v(sense1))
+  let off_db = db(v(pad) / v(sense1))
+  print isolation_db isolation_muxout_db
+
+  * on channel, for the off-channel response relative to it
+  alter vsense1 acmag = 0
+  alter vsense0 acmag = 1
+  ac lin 1 10meg 10meg
+  let isolation_relative_db = db(v(pad) / v(sense0)) - off_db
+  print isolation_relative_db
+
+  * reset restores both stimuli
   alterparam ccouple=0
   reset
   ac lin 1 10meg 10meg

@@ -4,7 +4,7 @@ import pytest
 
 from datasheet import curves
 from datasheet.figures import FiguresError, corner_temperatures, main, read_printed, read_values, summarise
-from datasheet.plot_psrr import worst
+from datasheet.plot_psrr import corner_runs, worst
 from datasheet.plot_trim import SweepDataError, dnl, offsets
 
 CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
@@ -131,6 +131,17 @@ def test_psrr_takes_the_worst_level_at_each_frequency():
     frequency, rejection = worst(CASES / "psrr_run")
     assert list(frequency) == [10.0, 1e5, 1e7]
     assert list(rejection) == [70.0, 51.5, 19.0]
+
+
+def test_psrr_takes_the_worst_over_temperatures():
+    runs = corner_runs(CASES / "psrr_temps", "typ")
+    assert [run.name for run in runs] == ["typ_temp_-40", "typ_temp_125"]
+    frequency, rejection = worst(*runs)
+    assert list(frequency) == [10.0, 1e5, 1e6]
+    assert list(rejection) == [69.0, 61.0, 51.0]
+    assert list(worst(*reversed(runs))[1]) == [69.0, 61.0, 51.0]
+    assert [run.name for run in corner_runs(CASES / "psrr_temps", "slow")] == ["slow_temp_27"]
+    assert corner_runs(CASES / "psrr_temps", "fast") == []
 
 
 def test_psrr_levels_at_other_frequencies_fail():
