@@ -17,6 +17,12 @@ stage and cascode Miller compensation. It drives the pad, which is protected by 
 sg13_hv devices and the kit's ESD diodes to both rails, into 20 pF. A rail clamp with an RC
 trigger protects vddio.
 
+vddio is shared with digital IO drivers, so every path from it to the 10 kOhm-driven input is
+filtered. The input pair sits in an n-well fed from vddio through an rhigh resistor and a
+9.6 pF cap_cmim (corner 2 kHz to 7 kHz), the output-side PMOS switches of the mux sit in a
+well of their own filtered the same way, and the PMOS bias line is bypassed to vddio by
+9.6 pF. Both wells are tied to vddio in power-down, so they follow a supply ramp.
+
 A 6-bit current DAC steers unit currents that track the input pair's tail current between
 the two fold nodes and so trims the offset. Its code comes from pins and is set once in production at 27 C and
 3.3 V. Control logic on the kit's standard cells decodes the channel select, keeps every
@@ -53,6 +59,7 @@ Pins
 |           |            |         | power-down                                               |
 +-----------+------------+---------+----------------------------------------------------------+
 | iref      | analog     | 3.3 V   | 10 uA reference current, sunk from a PMOS diode to vddio |
+|           |            |         | (see Supply rejection for the capacitance on this pin)   |
 +-----------+------------+---------+----------------------------------------------------------+
 | clk       | in         | core    | 20 MHz control clock                                     |
 +-----------+------------+---------+----------------------------------------------------------+

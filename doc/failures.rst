@@ -201,6 +201,18 @@ Supply rejection at 1 MHz through the mux
    tried beside the second, made the figure worse (48.9 dB against 49.2 dB at typ and 125 C)
    and was dropped.
 
+Supply rejection at 1 MHz with reference wiring on iref
+   The psrr_mux deck sinks the reference current with no capacitance on iref, as the psrr
+   deck does. With the estimated 1 pF of reference wiring that the whole-circuit decks put on
+   iref, the run of psrr_mux at typ and 125 C on the extracted core reads 44.7 dB at 1 MHz
+   and 65.1 dB worst up to 100 kHz, against 51.9 dB and 72.0 dB without it (the committed
+   deck with one capacitor added, run with ngspice on the run folder of ``signoff sim
+   signoff/akamux.toml psrr_mux --corner typ``). Cause: the capacitance to vss on the iref
+   diode's gate divides vddio onto vbp, which the 17 kOhm of the line switch and the vbp
+   bypass filter only above about 1 MHz. Not fixed: a series resistor that filters vbp
+   lower would slow the bias at enable beyond its 2 us. The rows psrr_mux and psrr_1mhz hold
+   the macro with a reference source that adds no capacitance, and the datasheet says so.
+
 GBW below 3 MHz at slow and 125 C
    With the repaired core the loop crossed at 2.91 MHz at slow and 125 C. Fix: Cc from
    52 um x 52 um to 50 um x 50 um, giving 3.12 MHz there; the phase margin is 64.2 deg at fast

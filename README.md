@@ -85,6 +85,13 @@ every netlist against the sizes derived from them, measures the layout with the 
 rule script, then runs `signoff run signoff/akamux.toml` and `signoff run signoff/core.toml`.
 CI calls it from `.ci/run`.
 
+The drawn core is simulated from its extraction with the kit's Magic rules (`make layout`
+writes build/layout/core.gds, then build/layout/core_pex.spice). Those rules leave n-well
+junctions out, so layout/wells.py adds an estimate for each well on a signal net (the input
+pair's filtered well wellq and the class-AB wells on pgate and xout_rp), from the drawn
+well's area and perimeter and the kit's zero-bias deep-n-well junction figures. The
+configurations simulate that netlist as the core's extraction.
+
 `signoff` is a required tool: it runs the benches at every corner and judges each figure
 against signoff/akamux.limits.toml. Only a run whose last line is `SIGNOFF PASS` is signed
 off. Rows not yet met, and parts not yet built, are listed in signoff/pending.
@@ -102,9 +109,11 @@ doc/model.rst), `make model-trim` (the production trim on the model into
 doc/production_trim.rst), `make charge` (charge injection of a channel switch, see
 doc/charge_injection.rst), `make blocks` (block decks with their own corner lines),
 `make crossings` (each block's shortest bench at the crossings, doc/crossings.rst),
-`make layout` (build/layout/core.gds), `make rules`, `make layout-plot`
-(doc/core_layout.png), `make datasheet-plots` (the curves and the output noise estimate of
-doc/datasheet.rst, from bench/datasheet.toml on the extracted core) and
+`make layout` (build/layout/core.gds and the simulated extraction
+build/layout/core_pex.spice), `make rules`, `make layout-plot` (doc/core_layout.png),
+`make datasheet-plots` (the curves and the output noise estimate of doc/datasheet.rst, from
+bench/datasheet.toml on the extracted core, and the supply-rejection curve from the psrr_mux
+runs of a whole signoff run) and
 `make datasheet-figures VALUES=...` (least, typical and greatest figure of each row and
 corner in a run's spec/values.csv).
 
