@@ -201,6 +201,16 @@ Supply rejection at 1 MHz through the mux
    tried beside the second, made the figure worse (48.9 dB against 49.2 dB at typ and 125 C)
    and was dropped.
 
+Offset drift with the vbp bypass
+   The CI run of commit 3ddce0a (clean clone, 78 minutes, SIGNOFF FAIL) missed the own row
+   offset_drift at slow and 125 C with 0.351 mV at 0.2 V against 0.3 mV (typ 0.212 mV, fast
+   0.126 mV), and offset_sigma rose from 0.77 mV to 0.89 mV. The schematic reads 0.315 mV
+   (``signoff sim signoff/akamux.toml drift --corner slow --schematic``). With the mux's PMOS
+   wells back on vddio it still reads 0.315 mV, and with the pair's well back on vddio
+   0.314 mV. Without the 9.6 pF vbp bypass it reads 0.011 mV. Cause: the bypass, which the
+   line switch and the reference diode charge slowly, so vbp and the trim units have not
+   settled within a measurement segment. Open: the 1 MHz figure needs another remedy.
+
 Supply rejection at 1 MHz with reference wiring on iref
    The psrr_mux deck sinks the reference current with no capacitance on iref, as the psrr
    deck does. With the estimated 1 pF of reference wiring that the whole-circuit decks put on
