@@ -92,7 +92,7 @@ xesd pad vddio 0 esd
 
 * estimated wire loads of the top level
 cwirepad pad 0 150f
-cwirevbp vbp 0 100f
+cwirevbp vbp vddio 100f ; the PMOS gate line runs between vddio shields, as in the top level
 cwirevbn vbn 0 80f
 cwirepd pd 0 120f
 cwirepdb pdb 0 120f

@@ -20,8 +20,8 @@ trigger protects vddio.
 vddio is shared with digital IO drivers, so every path from it to the 10 kOhm-driven input is
 filtered. The input pair sits in an n-well fed from vddio through an rhigh resistor and a
 9.6 pF cap_cmim (corner 2 kHz to 7 kHz), the output-side PMOS switches of the mux sit in a
-well of their own filtered the same way, and the PMOS bias line is bypassed to vddio by
-9.6 pF. Both wells are tied to vddio in power-down, so they follow a supply ramp.
+well of their own filtered the same way, and the PMOS bias line runs between vddio shields.
+Both wells are tied to vddio in power-down, so they follow a supply ramp.
 
 A 6-bit current DAC steers unit currents that track the input pair's tail current between
 the two fold nodes and so trims the offset. Its code comes from pins and is set once in production at 27 C and

@@ -184,7 +184,7 @@ netlists at typ and 27 C unless stated, and from the CI run named in README.md.
 |     |          | couples vddio into the 10 kOhm-driven    | an 80 um x 80 um cap_cmim (corner under  | MHz), from one deck that drives the         |
 |     |          | input: 51.6 dB at 100 kHz and about 31   | 10 kHz at every corner), and tied to     | extracted core through mux8 with the select |
 |     |          | dB at 1 MHz on the extracted core, 52.7  | vddio in power-down. Through the mux the | lines from the level shifters, at every     |
-|     |          | dB and 32.6 dB on the schematic. Through | vbp line, bypassed to vddio by 9.6 pF,   | corner at -40 C, 27 C and 125 C; own rows   |
+|     |          | dB and 32.6 dB on the schematic. Through | vbp line, run between vddio shields,     | corner at -40 C, 27 C and 125 C; own rows   |
 |     |          | the mux the on-switch gates and the vbp  | and the output-side PMOS switches, in a  | well_drop (at most 20 mV) and well_corner   |
 |     |          | line's wiring to vss add more at 1 MHz.  | filtered well of their own, close the    | (at most 10 kHz) from the same deck. The    |
 |     |          |                                          | 1 MHz figure. The buffer input is routed | locked psrr row stays on the core alone.    |

@@ -197,9 +197,10 @@ Supply rejection at 1 MHz through the mux
       well of their own fed through rhigh (about 0.9 MOhm) and a 2 pF cap_cmim: 51.3 dB to
       53.8 dB on the extracted core, with psrr_mux at 63.6 dB to 74.0 dB.
 
-   The third attempt is the design. A longer series switch in the vbp line (L 2 um to 8 um),
-   tried beside the second, made the figure worse (48.9 dB against 49.2 dB at typ and 125 C)
-   and was dropped.
+   The third attempt met the row, but its bypass made the own row offset_drift fail (next
+   entry), so it was dropped. A longer series switch in the vbp line (L 2 um to 8 um), tried
+   beside the second, made the figure worse (48.9 dB against 49.2 dB at typ and 125 C) and
+   was dropped too.
 
 Offset drift with the vbp bypass
    The CI run of commit 3ddce0a (clean clone, 78 minutes, SIGNOFF FAIL) missed the own row
@@ -209,19 +210,28 @@ Offset drift with the vbp bypass
    wells back on vddio it still reads 0.315 mV, and with the pair's well back on vddio
    0.314 mV. Without the 9.6 pF vbp bypass it reads 0.011 mV. Cause: the bypass, which the
    line switch and the reference diode charge slowly, so vbp and the trim units have not
-   settled within a measurement segment. Open: the 1 MHz figure needs another remedy.
+   settled within a measurement segment. Fix: no bypass. The PMOS gate line from bias to
+   core runs between vddio shields, so its estimated 100 fF of wiring ties it to vddio and
+   none of it to vss (netlist/akamux.spice). With that line and the mux's filtered well,
+   ``signoff sim signoff/akamux.toml psrr_mux`` reads psrr_1mhz 50.7 dB to 52.9 dB and
+   psrr_mux 63.6 dB to 76.4 dB on the extracted core at every corner and temperature (worst
+   1 MHz figure at slow and 125 C), and the drift run above 0.0105 mV. A 3 pF bypass beside
+   the shielded line, also tried, read 52.4 dB at slow and 125 C but moved the same drift run
+   to 0.052 mV, so it was dropped. A line switch of W 2 um and L 1 um instead of W 1 um and
+   L 2 um read 49.7 dB there, because the switch's resistance also filters the reference
+   diode's node, and was dropped.
 
 Supply rejection at 1 MHz with reference wiring on iref
    The psrr_mux deck sinks the reference current with no capacitance on iref, as the psrr
-   deck does. With the estimated 1 pF of reference wiring that the whole-circuit decks put on
-   iref, the run of psrr_mux at typ and 125 C on the extracted core reads 44.7 dB at 1 MHz
-   and 65.1 dB worst up to 100 kHz, against 51.9 dB and 72.0 dB without it (the committed
-   deck with one capacitor added, run with ngspice on the run folder of ``signoff sim
-   signoff/akamux.toml psrr_mux --corner typ``). Cause: the capacitance to vss on the iref
-   diode's gate divides vddio onto vbp, which the 17 kOhm of the line switch and the vbp
-   bypass filter only above about 1 MHz. Not fixed: a series resistor that filters vbp
-   lower would slow the bias at enable beyond its 2 us. The rows psrr_mux and psrr_1mhz hold
-   the macro with a reference source that adds no capacitance, and the datasheet says so.
+   deck does. With 1 pF of reference wiring from iref to vss added to the top-level netlist,
+   ``signoff sim signoff/akamux.toml psrr_mux --corner typ --at temp=125`` on the extracted
+   core reads 38.0 dB at 1 MHz and 65.0 dB worst up to 100 kHz, against 51.0 dB and 72.6 dB
+   without it. Cause: the capacitance to vss on the reference diode's gate divides vddio onto
+   vbp, which the line switch's resistance and the gate capacitance of the tail and the trim
+   units filter only above about 2 MHz. Not fixed: a filter on vbp low enough to remove it
+   slows the bias at enable, as the 9.6 pF bypass above did. The rows psrr_mux and psrr_1mhz
+   hold the macro with a reference source that adds no capacitance to vss, and the datasheet
+   asks for the reference line to run between vddio shields.
 
 GBW below 3 MHz at slow and 125 C
    With the repaired core the loop crossed at 2.91 MHz at slow and 125 C. Fix: Cc from

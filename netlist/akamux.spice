@@ -37,7 +37,10 @@ xclamp vddio vss railclamp
 
 * estimated wire loads
 cwirepad pad vss 150f
-cwirevbp vbp vss 100f
+* The tail and the trim units copy vbp against vddio, so the PMOS gate line from bias to core
+* runs between vddio shields: its wiring then ties it to vddio, and none of it to vss divides
+* vddio onto their gates (a 100 fF share to vss cost 6 dB of supply rejection at 1 MHz).
+cwirevbp vbp vddio 100f
 cwirevbn vbn vss 80f
 cwirepd pd vss 120f
 cwirepdb pdb vss 120f

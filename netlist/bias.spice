@@ -4,9 +4,6 @@
 xdiode iref iref vddio vddio sg13_hv_pmos w=19.67u l=4u ng=2 ; gm/id 5, L 4u, W 19.67u, 2 fingers, 2 dummies, 10 uA reference, same density as the tail
 xline iref pd vbp vddio sg13_hv_pmos w=1u l=2u ng=1 ; switch, L 2u, W 1u, passes the pmos gate line while enabled, weak so that power-up shares the line charge slowly
 xlineoff vbp pdb vddio vddio sg13_hv_pmos w=2u l=0.4u ng=1 ; switch, L 0.4u, W 2u, pmos gate line to vddio in power-down
-* The tail and the trim units copy vbp against vddio, so the line's wiring to vss would
-* divide vddio onto their gates and ripple the tail at megahertz; the bypass holds it to vddio.
-xvbpbypass vbp vddio cap_cmim w=80u l=80u ; bypass, 80u x 80u, about 9.6 pF, top plate on vbp, bottom plate on vddio
 
 * nmos gate line, low-voltage cascode diode
 xsrcn nb vbp vddio vddio sg13_hv_pmos w=9.835u l=4u ng=1 ; gm/id 5, L 4u, W 9.835u, 1 finger, 2 dummies, 5 uA into the sink diode
