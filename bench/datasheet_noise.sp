@@ -92,9 +92,11 @@ cloaddirect paddirect 0 20p
 cbondpaddirect paddirect 0 0.25p
 cwirepaddirect paddirect 0 150f
 
-* resistor noise check: the kit's rppd against an ideal 10 kOhm, each carrying 1 uA
+* resistor noise check: the kit's rppd and rhigh against an ideal 10 kOhm, each carrying 1 uA
 icheckpoly 0 checkpoly dc 1u
 xcheckpoly checkpoly 0 0 rppd w=0.5u l=20u
+icheckhigh 0 checkhigh dc 1u
+xcheckhigh checkhigh 0 0 rhigh w=0.5u l=20u
 icheckideal 0 checkideal dc 1u
 rcheckideal checkideal 0 10k
 
@@ -149,7 +151,7 @@ let noise_source_total_uv = onoise_total * 1e6
 print noise_source_total_uv
 set source_total = $&noise_source_total_uv
 
-* resistor check: the squared density ratio, scaled by the resistances, is 1 for a thermal rppd
+* resistor check: the squared density ratio, scaled by the resistances, is 1 for a thermal resistor
 op
 let poly_ohm = v(checkpoly) / 1u
 set poly_ohm = $&poly_ohm
@@ -159,10 +161,18 @@ set poly_density = $&density
 noise v(checkideal) vsense0 lin 1 1meg 1meg
 let rppd_noise_ratio = ($poly_density / onoise_spectrum)^2 * 10k / $poly_ohm
 print rppd_noise_ratio
+set rppd_ratio = $&rppd_noise_ratio
+set ideal_density = $&onoise_spectrum
+op
+let high_ohm = v(checkhigh) / 1u
+set high_ohm = $&high_ohm
+noise v(checkhigh) vsense0 lin 1 1meg 1meg
+let rhigh_noise_ratio = (onoise_spectrum / $ideal_density)^2 * 10k / $high_ohm
+print rhigh_noise_ratio
 
 let valid = ($total gt 0) * ($spot_1k gt 0) * ($spot_100k gt 0) * ($source_total gt 0)
 let valid = valid * ($direct_total gt 0) * ($direct_1k gt 0) * ($direct_100k gt 0)
-let valid = valid * (rppd_noise_ratio gt 0)
+let valid = valid * ($rppd_ratio gt 0) * (rhigh_noise_ratio gt 0)
 if valid eq 0
   echo "Error: a noise figure is not positive"
   quit 1

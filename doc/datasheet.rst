@@ -59,7 +59,7 @@ Pins
 |           |            |         | power-down                                               |
 +-----------+------------+---------+----------------------------------------------------------+
 | iref      | analog     | 3.3 V   | 10 uA reference current, sunk from a PMOS diode to vddio |
-|           |            |         | (see Supply rejection for the capacitance on this pin)   |
+|           |            |         | (see Electrical characteristics for its wiring)          |
 +-----------+------------+---------+----------------------------------------------------------+
 | clk       | in         | core    | 20 MHz control clock                                     |
 +-----------+------------+---------+----------------------------------------------------------+
@@ -144,7 +144,7 @@ is up (bench/startup.sp), and rst_n and en rise after vdd_core is up.
 Electrical characteristics
 --------------------------
 
-Unless stated otherwise the figures come from the CI run of commit 2c9db24: ``make test`` on
+Unless stated otherwise the figures come from the CI run of commit 210e414: ``make test`` on
 a clean clone through ``.ci/run``, which ran ``signoff run signoff/akamux.toml``. They were
 read from its spec/values.csv with ``make datasheet-figures VALUES=...`` (datasheet/figures.py)
 and, for figures that a bench prints but no row judges, with ``datasheet/figures.py --printed
@@ -171,73 +171,97 @@ Curves), which runs each corner at its own temperature only.
 +------------------------+------------------------------+--------+-----------+--------+------+-----------+
 | Parameter              | Conditions                   | Min    | Typ       | Max    | Unit | Netlist   |
 +========================+==============================+========+===========+========+======+===========+
-| offset after trim      | trimmed at 27 C and 3.3 V,   | -0.27  |           | 0.37   | mV   | extracted |
+| offset after trim      | trimmed at 27 C and 3.3 V,   | -0.37  |           | 0.30   | mV   | extracted |
 |                        | 30 samples, input 0.2, 0.8   |        |           |        |      | core      |
 |                        | and 1.4 V, at -40 C and      |        |           |        |      |           |
 |                        | 125 C                        |        |           |        |      |           |
 +------------------------+------------------------------+--------+-----------+--------+------+-----------+
-| offset before trim     | mid code, as above           | -2.68  |           | 1.10   | mV   | extracted |
+| offset before trim     | mid code, as above           | -2.50  |           | 1.68   | mV   | extracted |
 |                        |                              |        |           |        |      | core      |
 +------------------------+------------------------------+--------+-----------+--------+------+-----------+
-| offset sigma before    | typ corner, 30 samples,      | 0.75   |           | 0.77   | mV   | extracted |
+| offset sigma before    | typ corner, 30 samples,      | 0.85   |           | 0.89   | mV   | extracted |
 | trim                   | input 0.8 V, at -40 C and    |        |           |        |      | core      |
 |                        | 125 C                        |        |           |        |      |           |
 +------------------------+------------------------------+--------+-----------+--------+------+-----------+
-| offset drift after     | no mismatch, against 27 C,   | -0.008 |           | 0.034  | mV   | extracted |
+| offset drift after     | no mismatch, against 27 C,   | -0.010 |           | 0.037  | mV   | extracted |
 | trim                   | at -40 C and 125 C           |        |           |        |      | core      |
 +------------------------+------------------------------+--------+-----------+--------+------+-----------+
-| trim code found        | 30 samples                   | 22     |           | 36     |      | extracted |
+| trim code found        | 30 samples                   | 23     |           | 38     |      | extracted |
 |                        |                              |        |           |        |      | core      |
 +------------------------+------------------------------+--------+-----------+--------+------+-----------+
-| supply rejection       | worst of 10 Hz to 100 kHz    | 51.6   | 51.9      | 51.9   | dB   | extracted |
-|                        | and of the inputs 0.2, 0.8   |        |           |        |      | core      |
+| supply rejection       | whole macro, select lines    | 63.6   | 71.7      | 76.4   | dB   | extracted |
+| through the mux        | from the level shifters,     |        |           |        |      | core      |
+|                        | worst of 10 Hz to 100 kHz    |        |           |        |      |           |
+|                        | and of the inputs 0.2, 0.8   |        |           |        |      |           |
 |                        | and 1.4 V, -40 C to 125 C    |        |           |        |      |           |
 +------------------------+------------------------------+--------+-----------+--------+------+-----------+
-| supply rejection at    | worst input, DS              | 65.1   | 71.7      | 76.0   | dB   | extracted |
-| 10 Hz                  |                              |        |           |        |      | core      |
+| supply rejection       | worst input, -40 C to 125 C  | 63.6   | 71.7      | 77.0   | dB   | extracted |
+| through the mux at     |                              |        |           |        |      | core      |
+| 10 Hz                  |                              |        |           |        |      |           |
 +------------------------+------------------------------+--------+-----------+--------+------+-----------+
-| supply rejection at    | worst input, DS              | 31.1   | 31.4      | 31.5   | dB   | extracted |
-| 1 MHz                  |                              |        |           |        |      | core      |
+| supply rejection       | as above                     | 50.7   | 52.1      | 52.9   | dB   | extracted |
+| through the mux at     |                              |        |           |        |      | core      |
+| 1 MHz                  |                              |        |           |        |      |           |
 +------------------------+------------------------------+--------+-----------+--------+------+-----------+
-| supply rejection at    | worst input, DS              | 18.1   | 18.5      | 18.9   | dB   | extracted |
-| 10 MHz                 |                              |        |           |        |      | core      |
+| supply rejection       | as above                     | 20.4   | 22.3      | 23.6   | dB   | extracted |
+| through the mux at     |                              |        |           |        |      | core      |
+| 10 MHz                 |                              |        |           |        |      |           |
 +------------------------+------------------------------+--------+-----------+--------+------+-----------+
-| settling time, channel | sel edge to the last 1 mV    | 0.499  | 0.551     | 0.579  | us   | extracted |
+| supply rejection of    | input driven through         | 63.6   | 70.6      | 72.6   | dB   | extracted |
+| the core alone         | 10 kOhm, worst of 10 Hz to   |        |           |        |      | core      |
+|                        | 100 kHz and of the three     |        |           |        |      |           |
+|                        | inputs, -40 C to 125 C       |        |           |        |      |           |
++------------------------+------------------------------+--------+-----------+--------+------+-----------+
+| input pair well, DC    | vddio to the filtered well,  | 0.07   | 0.08      | 7.84   | mV   | extracted |
+| drop                   | inputs 0.2, 0.8 and 1.4 V,   |        |           |        |      | core      |
+|                        | -40 C to 125 C               |        |           |        |      |           |
++------------------------+------------------------------+--------+-----------+--------+------+-----------+
+| input pair well,       | -3 dB from vddio to the      | 2.24   | 3.55      | 6.64   | kHz  | extracted |
+| corner                 | well, as above               |        |           |        |      | core      |
++------------------------+------------------------------+--------+-----------+--------+------+-----------+
+| settling time, channel | sel edge to the last 1 mV    | 0.504  | 0.557     | 0.609  | us   | extracted |
 | switch 0.2 V to 1.4 V  | crossing, -40 C to 125 C     |        |           |        |      | core      |
 +------------------------+------------------------------+--------+-----------+--------+------+-----------+
-| settling time, channel | as above                     | 0.457  | 0.512     | 0.542  | us   | extracted |
+| settling time, channel | as above                     | 0.450  | 0.506     | 0.561  | us   | extracted |
 | switch 1.4 V to 0.2 V  |                              |        |           |        |      | core      |
 +------------------------+------------------------------+--------+-----------+--------+------+-----------+
-| core step settling     | core alone, 1.2 V step with  | 0.355  | 0.407     | 0.435  | us   | extracted |
+| core step settling     | core alone, 1.2 V step with  | 0.359  | 0.413     | 0.444  | us   | extracted |
 |                        | 5 ns edges, 1 mV, -40 C to   |        |           |        |      | core      |
 |                        | 125 C                        |        |           |        |      |           |
 +------------------------+------------------------------+--------+-----------+--------+------+-----------+
-| phase margin           | 20 pF and the pad, -40 C to  | 63.6   | 68.2      | 72.0   | deg  | extracted |
+| phase margin           | 20 pF and the pad, -40 C to  | 61.9   | 66.6      | 70.6   | deg  | extracted |
 |                        | 125 C                        |        |           |        |      | core      |
 +------------------------+------------------------------+--------+-----------+--------+------+-----------+
-| unity-gain frequency   | as above                     | 3.12   | 4.17      | 5.30   | MHz  | extracted |
+| unity-gain frequency   | as above                     | 3.12   | 4.16      | 5.29   | MHz  | extracted |
 | of the loop            |                              |        |           |        |      | core      |
 +------------------------+------------------------------+--------+-----------+--------+------+-----------+
-| loop gain at 10 Hz     | as above                     | 107.4  | 109.8     | 113.7  | dB   | extracted |
+| loop gain at 10 Hz     | as above                     | 107.5  | 109.8     | 113.7  | dB   | extracted |
 |                        |                              |        |           |        |      | core      |
 +------------------------+------------------------------+--------+-----------+--------+------+-----------+
-| gain margin            | 20 pF and the pad, DS        | 11.3   | 11.8      | 11.9   | dB   | extracted |
+| gain margin            | 20 pF and the pad, DS        | 10.8   | 11.5      | 11.7   | dB   | extracted |
 |                        |                              |        |           |        |      | core      |
 +------------------------+------------------------------+--------+-----------+--------+------+-----------+
 | channel error, all     | whole circuit, through the   | -0.43  | -0.28     | -0.19  | mV   | extracted |
 | eight channels in turn | control logic                |        |           |        |      | core      |
 +------------------------+------------------------------+--------+-----------+--------+------+-----------+
-| off-channel isolation  | 10 MHz, 2.1 fF line coupling | 63.7   | 63.8      | 63.8   | dB   | extracted |
+| off-channel isolation  | 10 MHz, 2.1 fF line coupling | 63.4   | 63.5      | 63.5   | dB   | extracted |
 |                        | (estimate)                   |        |           |        |      | core      |
++------------------------+------------------------------+--------+-----------+--------+------+-----------+
+| off-channel isolation  | as above                     | 58.1   | 58.2      | 58.4   | dB   | extracted |
+| at the mux output      |                              |        |           |        |      | core      |
++------------------------+------------------------------+--------+-----------+--------+------+-----------+
+| off-channel isolation  | as above                     | 57.6   | 57.6      | 57.6   | dB   | extracted |
+| relative to the        |                              |        |           |        |      | core      |
+| on-channel response    |                              |        |           |        |      |           |
 +------------------------+------------------------------+--------+-----------+--------+------+-----------+
 | vddio supply current   | enabled and settled, with    |        | 0.126     |        | mA   | extracted |
 |                        | the 10 uA reference          |        |           |        |      | core      |
 +------------------------+------------------------------+--------+-----------+--------+------+-----------+
-| pad leakage in power-  | 125 C, 3.6 V, pad 0 V to     | -17.4  |           | -2.15  | nA   | extracted |
-| down                   | 1.5 V, positive into the pad |        |           |        |      | core      |
+| pad leakage in         | 125 C, 3.6 V, pad 0 V to     | -17.4  |           | -2.15  | nA   | extracted |
+| power-down             | 1.5 V, positive into the pad |        |           |        |      | core      |
 +------------------------+------------------------------+--------+-----------+--------+------+-----------+
-| sense-point current at | vddio ramp with vdd_core     | -0.060 | -0.055 to | 0.004  | uA   | extracted |
-| start-up               | absent, then vdd_core ramp   |        | 0.004     |        |      | core      |
+| sense-point current at | vddio ramp with vdd_core     | -0.148 | -0.134 to | 0.006  | uA   | extracted |
+| start-up               | absent, then vdd_core ramp   |        | 0.005     |        |      | core      |
 |                        | and drop                     |        |           |        |      |           |
 +------------------------+------------------------------+--------+-----------+--------+------+-----------+
 | headroom, smallest vds | signal-path devices, input   | 52.7   | 63.8 to   | 63.9   | mV   | schematic |
@@ -248,9 +272,18 @@ Curves), which runs each corner at its own temperature only.
 +------------------------+------------------------------+--------+-----------+--------+------+-----------+
 
 Every row of the CI run met its limit, the specification's or the project's own.
-Supply rejection at 10 Hz is 65.1 dB at fast, below the 70 dB at DC that the offset budget
+Supply rejection at 10 Hz is 63.6 dB at fast, below the 70 dB at DC that the offset budget
 assumes. The offset rows trim at 3.3 V and measure at the corner's own supply, so their
 figures include that effect.
+
+The supply rejection through the mux holds with a reference source that adds no capacitance
+to vss on iref. The reference diode's gate is iref itself, so capacitance from iref to vss
+divides vddio onto the PMOS bias line: 1 pF of reference wiring to vss lowers the figure at
+1 MHz from 51.0 dB to 38.0 dB and the worst figure up to 100 kHz from 72.6 dB to 65.0 dB
+(psrr_mux deck at typ and 125 C with 1 pF added from iref to vss). The reference line
+should therefore run between vddio shields, as the PMOS bias line inside the macro does. The
+1 MHz figure also rests on that line's route, which is not drawn yet and is modelled as
+100 fF of wiring to vddio.
 
 The power-down supply current and the output impedance as figures of their own have not been
 simulated. The slew rate is measured by the model bench's slewing run in transistors and given
@@ -262,7 +295,7 @@ Output noise
 The output noise is an estimate. ngspice has no periodic noise analysis and its devices make
 no noise in a transient, so the figures come from a small-signal noise analysis at the
 operating point: enabled, channel 0 selected at 0.8 V, trim at mid code, 20 pF and the pad on
-the output. They were made by ``make datasheet-plots`` at commit a7c551d (``signoff sim
+the output. They were made by ``make datasheet-plots`` at commit 210e414 (``signoff sim
 bench/datasheet.toml noise --corner typ --out build/datasheet/noise -j 2``, typ corner at
 27 C only) on the extracted core with the mux, bias and pad protection as schematics. The
 10 kOhm source resistors are noiseless except in the last row, and the reference current
@@ -272,21 +305,24 @@ source is noiseless.
 | Figure                                         | 10 Hz to     | Density at     | Density at      |
 |                                                | 10 MHz       | 1 kHz          | 100 kHz         |
 +================================================+==============+================+=================+
-| mux and buffer                                 | 118.8 uV rms | 111.2 nV/rtHz  | 35.7 nV/rtHz    |
+| mux and buffer                                 | 122.1 uV rms | 111.3 nV/rtHz  | 35.7 nV/rtHz    |
 +------------------------------------------------+--------------+----------------+-----------------+
-| buffer alone, through 10 kOhm                  | 117.9 uV rms | 111.2 nV/rtHz  | 35.5 nV/rtHz    |
+| buffer alone, through 10 kOhm                  | 121.3 uV rms | 111.2 nV/rtHz  | 35.5 nV/rtHz    |
 +------------------------------------------------+--------------+----------------+-----------------+
-| mux and buffer with the source's 10 kOhm noise | 123.3 uV rms |                |                 |
+| mux and buffer with the source's 10 kOhm noise | 126.7 uV rms |                |                 |
 +------------------------------------------------+--------------+----------------+-----------------+
 
-The mux adds 14 uV rms in quadrature. The deck prints the channel noise of the selected
-T-switch's output NMOS as 7.16 uV, and its front NMOS is of the same size and bias. The
+The mux adds 15 uV rms in quadrature. The deck prints the channel noise of the selected
+T-switch's output NMOS as 7.28 uV, and its front NMOS is of the same size and bias. The
 transmission gate's PMOS, whose well is at vddio, is off at 0.8 V and reads 0.0001 uV. The
 kit's model can give a fully-on thick-oxide switch negative thermal noise, which would make
 the figure with the mux read low, but every figure with the mux reads above the one without
-it. The buffer path holds no poly resistor, and the deck checks that the kit's rppd makes its
-thermal noise in this analysis (the ratio to an ideal resistor of the same value reads
-1.000). KLU gives no noise analysis, so the deck selects the sparse solver after the
+it. The one poly resistor in the buffer path is the rhigh of the pair's well filter, whose
+noise, low-passed by the well capacitor, reaches the input through the pair's body effect, and
+the deck checks that the kit's poly resistors make their thermal noise in this analysis (the
+ratio to an ideal resistor of the same value reads 1.000 for rppd and 1.002 for rhigh). The
+rhigh check was added to the deck after the run named above, and the deck run again with it
+gave the same figures. KLU gives no noise analysis, so the deck selects the sparse solver after the
 configuration's options.
 
 Control timing
@@ -330,7 +366,7 @@ sel edge, with 42245 checks and no failure. tests/test_ctrl_gates.py times the s
 on the gate netlist in ngspice. The ready output rises about 1.4 us after the slowest
 whole-circuit settling time above.
 
-The logic's own checks ran in the CI run of commit 2c9db24. The logic bench
+The logic's own checks ran in the CI run of commit 210e414. The logic bench
 (``signoff sim signoff/akamux.toml logic``, rtl/logic_bench.py) runs rtl/ctrl.sv in Verilator
 through ngspice's d_cosim around the Verilog-A model of mux and buffer, with a 100 kOhm tester
 load to 2.5 V on the pad. It selects every channel in a scrambled order, moves sel near a clock
@@ -410,8 +446,8 @@ gives the timing:
 +-------------------------------------------------+--------------------------------------+
 
 The trim pins are driven through 1 kOhm and 10 pF of probe and wiring in that bench. In the
-CI run the searches found codes 22 to 36 (trim code row above), and the trimmed offset held
-within -0.27 mV to 0.37 mV at -40 C and 125 C against the specification's 2 mV.
+CI run the searches found codes 23 to 38 (trim code row above), and the trimmed offset held
+within -0.37 mV to 0.30 mV at -40 C and 125 C against the specification's 2 mV.
 
 The same search was run on the Verilog-A model by ``make model-trim``
 (trim/production.py, doc/production_trim.rst), as a tester would run it. Each of the 90 parts
@@ -439,14 +475,14 @@ step into 20 pF and the pad on both the model and the transistors.
 | Corner | Model settling    | Transistor        | Error, worst    | Slew rate, rise  |
 |        | (us), rise / fall | settling (us)     | edge            | / fall (V/us)    |
 +========+===================+===================+=================+==================+
-| typ    | 0.514 / 0.500     | 0.524 / 0.486     | +2.77 % (fall)  | 4.29 / 4.54      |
+| typ    | 0.521 / 0.506     | 0.531 / 0.480     | +5.32 % (fall)  | 4.26 / 4.51      |
 +--------+-------------------+-------------------+-----------------+------------------+
-| slow   | 0.516 / 0.506     | 0.535 / 0.497     | -3.56 % (rise)  | 3.99 / 4.14      |
+| slow   | 0.534 / 0.516     | 0.543 / 0.495     | +4.36 % (fall)  | 3.86 / 4.12      |
 +--------+-------------------+-------------------+-----------------+------------------+
-| fast   | 0.502 / 0.494     | 0.520 / 0.478     | +3.46 % (fall)  | 4.84 / 5.01      |
+| fast   | 0.505 / 0.496     | 0.525 / 0.469     | +5.76 % (fall)  | 4.83 / 5.01      |
 +--------+-------------------+-------------------+-----------------+------------------+
 
-The figures come from the model bench in the CI run of commit 2c9db24, each corner at its
+The figures come from the model bench in the CI run of commit 210e414, each corner at its
 own supply and temperature, with the core extracted and the other blocks as schematics. The
 specification allows the model's settling time to differ from the transistors' by 15 % on
 either edge. The slew rate is read from the bench's slewing run of the buffer in transistors.
@@ -456,22 +492,23 @@ scan of all 64 trim codes) are in doc/model.rst.
 Curves
 ------
 
-Every curve below was made by ``make datasheet-plots`` at commit a7c551d unless its caption
-says otherwise. The target runs ``signoff sim bench/datasheet.toml BENCH --out
-build/datasheet/BENCH -j 2`` for the benches psrr and loop at every corner and for settle
-and noise with ``--corner typ``, then the plot scripts under datasheet/. bench/datasheet.toml
-lists the same cells as signoff/akamux.toml, so the core is simulated from its extraction,
-and judges no row. Its decks are copies of bench/psrr.sp, bench/loop.sp and bench/settle.sp
-that write their curves into the run folder, with the supply rejection swept to 100 MHz.
-The worst supply rejection up to 100 kHz, the phase margin and the settling time that they
-print equal those of the CI run at the same corner and temperature.
+Every curve below was made by ``make datasheet-plots VALUES=...`` at commit 210e414, with
+VALUES set to the spec/values.csv of the CI run of that commit, unless its caption says
+otherwise. The target runs ``signoff sim bench/datasheet.toml BENCH --out
+build/datasheet/BENCH -j 2`` for the bench loop at every corner and for settle and noise with
+``--corner typ``, then the plot scripts under datasheet/. bench/datasheet.toml lists the same
+cells as signoff/akamux.toml, so the core is simulated from its extraction, and judges no
+row. Its decks are copies of bench/loop.sp and bench/settle.sp that write their curves into
+the run folder. The phase margin and the settling time that they print equal those of the CI
+run at the same corner and temperature. The supply-rejection curve is read from the psrr_mux
+runs of the CI run itself, which sweep to 100 MHz.
 
 .. figure:: psrr.png
 
-   Supply rejection, worst of the inputs 0.2 V, 0.8 V and 1.4 V at each frequency (extracted
-   core, typ, slow and fast each at its own temperature). The dashed line is the
-   specification's 40 dB up to 100 kHz. The peak near 25 MHz lies above the loop's
-   crossover.
+   Supply rejection through the mux (the whole macro with its select lines from the level
+   shifters), worst of the inputs 0.2 V, 0.8 V and 1.4 V and of -40 C, 27 C and 125 C at each
+   frequency, for each corner (extracted core, psrr_mux runs of the CI run). The dashed line
+   is the own row psrr_mux (60 dB up to 100 kHz) and the triangle psrr_1mhz (50 dB at 1 MHz).
 
 .. figure:: loop_gain.png
 
@@ -489,7 +526,7 @@ print equal those of the CI run at the same corner and temperature.
 .. figure:: offset_histogram.png
 
    Offset before trim (mid code) and after trim at each corner, from the rows
-   offset_untrimmed and offset_trimmed of the CI run of commit 2c9db24 (whole circuit with the
+   offset_untrimmed and offset_trimmed of the CI run of commit 210e414 (whole circuit with the
    core extracted), plotted by ``datasheet/plot_offset.py`` in ``make datasheet-plots`` with
    VALUES set to that run's spec/values.csv. Each of the 30 samples gives a figure at 0.2 V, 0.8 V and 1.4 V at -40 C and
    at 125 C. values.csv lists a value that repeats within one run once, so a corner can show
@@ -508,9 +545,9 @@ print equal those of the CI run at the same corner and temperature.
 
 .. figure:: core_layout.png
 
-   Layout of the core (ota, outstage and trimdac), drawn by ``make layout`` (layout/core.py)
-   and plotted by ``make layout-plot`` at commit a7c551d (doc/layout.rst). The cell measures
-   335.8 um x 104.9 um.
+   Layout of the core (ota with the pair's well filter, outstage and trimdac), drawn by
+   ``make layout`` (layout/core.py) and plotted by ``make layout-plot`` at commit 210e414
+   (doc/layout.rst). The cell measures 373.6 um x 147.7 um.
 
 Pending
 -------

@@ -203,7 +203,7 @@ Supply rejection at 1 MHz through the mux
    was dropped too.
 
 Offset drift with the vbp bypass
-   The CI run of commit 3ddce0a (clean clone, 78 minutes, SIGNOFF FAIL) missed the own row
+   A clean-clone CI run of the design with the bypass (78 minutes, SIGNOFF FAIL) missed the own row
    offset_drift at slow and 125 C with 0.351 mV at 0.2 V against 0.3 mV (typ 0.212 mV, fast
    0.126 mV), and offset_sigma rose from 0.77 mV to 0.89 mV. The schematic reads 0.315 mV
    (``signoff sim signoff/akamux.toml drift --corner slow --schematic``). With the mux's PMOS

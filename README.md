@@ -22,48 +22,62 @@ main figure is an offset of at most 2 mV after a production trim at 27 C and 3.3
 
 ## Results
 
-The figures below come from the CI run of `make test` on a clean clone of commit 2c9db24 on
-2026-12-25 (`signoff run signoff/akamux.toml`, 8 cores). The rows marked "extracted core"
-simulate the drawn core (ota, outstage and trim DAC) from its extracted netlist with the
-other blocks as schematics; every other row simulates the schematics or, for the logic rows,
-the control logic itself. That run ended in SIGNOFF PASS: every row below was met and each of
-the three planted faults of the macro was caught (the dead-time slip by logic_bench with 13
-failures, the half-size Miller capacitor by phase_margin at 35.0 deg to 47.4 deg, the Miller
-capacitance returned to the PMOS cascode by psrr at 29.8 dB to 34.2 dB). `make test` took
-1392 s of wall time (23.2 minutes, 1238 s of it in the specification rows and 48 s in the
-faults), against the 30 minutes aimed at. `signoff run signoff/core.toml` passes (SIGNOFF
-PASS: DRC, LVS, extraction, the core step row and the layout fault). In the offset row, 20 of
-the 180 runs repeated a stopped transient with smaller steps (6 searches and 17 measurements,
-one measurement twice); in the drift row, 2 of the 6 runs did (one search twice, one
-reference measurement once). Every run finished. The differential sense mode is not built
-and stays in signoff/pending; no row of the specification judges it.
+The figures below come from the CI run of `.ci/run` on a clean clone of commit 210e414 on
+2026-12-26 (`make test`, which runs `signoff run signoff/akamux.toml`, 8 cores). The rows
+marked "extracted core" simulate the drawn core (ota with the pair's filtered well, outstage
+and trim DAC) from its extracted netlist with the other blocks as schematics; every other row
+simulates the schematics or, for the logic rows, the control logic itself. That run ended in
+SIGNOFF PASS: every row below was met and each of the three planted faults of the macro was
+caught (the dead-time slip by logic_bench with 13 failures, the half-size Miller capacitor by
+phase_margin at 31.6 deg to 44.3 deg, the Miller capacitance returned to the PMOS cascode by
+psrr at 30.6 dB to 35.4 dB). `make test` took 3388 s of wall time (56.5 minutes, 3131 s of it
+in the specification rows and 81 s in the faults) and 345 CPU-minutes, with two other
+simulation jobs running on the same machine, against the 30 minutes aimed at.
+`signoff run signoff/core.toml` passes (SIGNOFF PASS: DRC, LVS, extraction, the core step row
+and the layout fault). In the offset row, 26 of the 180 runs repeated a stopped transient
+with smaller steps (10 searches and 23 measurements, one search and three measurements
+twice); no drift run did. Every run finished. The differential sense mode is not built and
+stays in signoff/pending; no row of the specification judges it.
 
 | Row | Limit | typ | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
-| offset_trimmed (mV) | within 2 | -0.16 to 0.22 | -0.11 to 0.37 | -0.27 to 0.09 | extracted core | met, 180 of 180 runs |
-| offset_untrimmed (mV) | within 8 | -2.52 to 1.02 | -2.44 to 1.10 | -2.68 to 0.86 | extracted core | met |
-| offset_sigma (mV), own | at most 0.9 | 0.75 to 0.77 | | | extracted core | met, 30 samples |
-| offset_drift (mV), own | within 0.3 | -0.006 to 0.016 | -0.008 to 0.019 | -0.007 to 0.034 | extracted core, no mismatch | met |
-| psrr (dB) | at least 40 | 51.8 to 51.9 | 51.6 to 51.7 | 51.8 to 51.9 | extracted core | met |
-| settling (us) | at most 2 | 0.53 to 0.58 | 0.55 to 0.57 | 0.50 to 0.55 | extracted core | met |
-| phase_margin (deg) | at least 55 | 67.2 to 69.1 | 70.1 to 72.0 | 63.6 to 65.4 | extracted core | met |
+| offset_trimmed (mV) | within 2 | -0.24 to 0.19 | -0.19 to 0.30 | -0.37 to 0.06 | extracted core | met, 180 of 180 runs |
+| offset_untrimmed (mV) | within 8 | -2.35 to 1.60 | -2.28 to 1.68 | -2.50 to 1.47 | extracted core | met |
+| offset_sigma (mV), own | at most 0.9 | 0.85 to 0.89 | | | extracted core | met, 30 samples |
+| offset_drift (mV), own | within 0.3 | -0.007 to 0.018 | -0.010 to 0.021 | -0.009 to 0.037 | extracted core, no mismatch | met |
+| psrr (dB) | at least 40 | 70.6 to 71.0 | 71.3 to 72.6 | 63.6 to 65.1 | extracted core | met |
+| psrr_mux (dB), own | at least 60 | 71.6 to 72.6 | 76.0 to 76.4 | 63.6 to 65.2 | extracted core through mux8 | met |
+| psrr_1mhz (dB), own | at least 50 | 51.0 to 52.8 | 50.7 to 52.9 | 50.8 to 52.0 | extracted core through mux8 | met, with the vbp line's wiring estimated to vddio |
+| well_drop (mV), own | at most 20 | 0.08 to 7.39 | 0.08 to 7.84 | 0.07 to 6.46 | extracted core | met |
+| well_corner (kHz), own | at most 10 | 3.05 to 4.50 | 2.24 to 3.29 | 4.48 to 6.64 | extracted core | met |
+| settling (us) | at most 2 | 0.54 to 0.59 | 0.57 to 0.61 | 0.50 to 0.55 | extracted core | met |
+| phase_margin (deg) | at least 55 | 65.6 to 67.5 | 68.7 to 70.6 | 61.9 to 63.6 | extracted core | met |
 | pad_leakage (nA) | within 100 | -7.4 to -3.5 | -3.7 to -2.2 | -17.4 to -6.1 | extracted core | met |
 | supply_current (mA) | at most 0.4 | 0.126 | | | extracted core | met |
-| isolation (dB), stretch | at least 60 | 63.8 | 63.8 | 63.7 | extracted core | met, with a 2.1 fF line-coupling estimate |
+| isolation (dB), stretch | at least 60 | 63.5 | 63.5 | 63.4 | extracted core | met, with a 2.1 fF line-coupling estimate |
 | function_typ (mV) | within 10 | -0.28 | | | extracted core | met |
 | function (mV) | within 10 | -0.28 | -0.19 | -0.43 | extracted core | met |
-| startup (uA) | within 1 | -0.055 to 0.004 | -0.060 to 0.004 | -0.017 to 0.002 | extracted core | met |
-| core_step (us), own | at most 2 | 0.39 to 0.44 | 0.38 to 0.41 | 0.36 to 0.40 | extracted core | met |
-| headroom (mV), own | at least 50 | 63.8 | 61.9 | 52.7 | schematic | met |
+| startup (uA) | within 1 | -0.134 to 0.005 | -0.148 to 0.006 | -0.019 to 0.001 | extracted core | met |
+| core_step (us), own | at most 2 | 0.39 to 0.44 | 0.41 to 0.43 | 0.36 to 0.41 | extracted core | met |
+| headroom (mV), own | at least 50 | 63.8 to 63.9 | 62.0 to 62.1 | 52.7 to 62.2 | schematic | met |
 | hbm_pad (V), own | at most 8 | 5.96 | 6.07 | 6.24 | schematic | met |
 | hbm_vddio (V), own | at most 8 | 4.10 | 4.03 | 4.53 | schematic | met |
 | clamp_ramp (uA), own | at most 10 | 2.62 | 3.15 | 2.57 | schematic | met |
-| model_settling (%) | within 15 | 2.77 | -3.56 | 3.46 | model against the extracted core | met |
+| model_settling (%) | within 15 | 5.32 | 4.36 | 5.76 | model against the extracted core | met |
 | logic_bench (failures) | 0 | 0 | | | logic RTL in Verilator around the model | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | RTL and synthesised netlist in Icarus | met |
 | flow_violations | 0 | 0 | | | ctrl after the stock OpenROAD flow | met |
 | slack_slow (ns) | at least 0 | 0.318 | | | slow library, 5 % derate | met |
 | slack_fast (ns) | at least 0 | 0.077 | | | fast library, 5 % derate | met |
+
+The isolation row rests on an estimated coupling of 2.1 fF between neighbouring input lines
+until mux8 is drawn. The iso bench prints beside it the off-channel figure at the mux output
+(isolation_muxout_db) and relative to the on-channel response (isolation_relative_db), and
+the mux output alone reads below 60 dB (58.2 dB at typ), so the row is met through the
+buffer's fall-off at 10 MHz. psrr_1mhz likewise rests on the top-level route, not yet drawn,
+of the PMOS gate line vbp between vddio shields, which the netlist models as 100 fF of wiring
+to vddio. psrr_mux and psrr_1mhz drive the whole macro through mux8 with its select lines
+from the level shifters; the psrr row keeps the core alone, as the specification's row asks.
 
 The whole-circuit rows (settling, function, startup, pad_leakage, supply_current) and the
 offset rows take the core from its extraction through the core cell; the mux, bias, level
