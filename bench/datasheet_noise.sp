@@ -155,6 +155,8 @@ set source_total = $&noise_source_total_uv
 op
 let poly_ohm = v(checkpoly) / 1u
 set poly_ohm = $&poly_ohm
+let high_ohm = v(checkhigh) / 1u
+set high_ohm = $&high_ohm
 noise v(checkpoly) vsense0 lin 1 1meg 1meg
 let density = onoise_spectrum
 set poly_density = $&density
@@ -163,9 +165,6 @@ let rppd_noise_ratio = ($poly_density / onoise_spectrum)^2 * 10k / $poly_ohm
 print rppd_noise_ratio
 set rppd_ratio = $&rppd_noise_ratio
 set ideal_density = $&onoise_spectrum
-op
-let high_ohm = v(checkhigh) / 1u
-set high_ohm = $&high_ohm
 noise v(checkhigh) vsense0 lin 1 1meg 1meg
 let rhigh_noise_ratio = (onoise_spectrum / $ideal_density)^2 * 10k / $high_ohm
 print rhigh_noise_ratio
