@@ -139,7 +139,10 @@ offset bench ramps vddio in 3 us to shorten its runs and reads its figures after
 vdd_core may be absent while vddio ramps. The core-supply detector then holds every channel
 open and the buffer in power-down, and the sense points see at most 0.06 uA (startup row). In
 the testbenches vdd_core ramps over 10 us starting 2 us after vddio, or over 100 us once vddio
-is up (bench/startup.sp), and rst_n and en rise after vdd_core is up.
+is up (bench/startup.sp), and rst_n and en rise after vdd_core is up. en must rise only once
+vddio is within 3.0 V to 3.6 V, because ready counts clocks from enable in the core domain
+and does not see vddio: if en rises while vddio still ramps, ready can rise before the pad
+has settled.
 
 Electrical characteristics
 --------------------------
@@ -176,12 +179,15 @@ Curves), which runs each corner at its own temperature only.
 |                        | and 1.4 V, at -40 C and      |        |           |        |      |           |
 |                        | 125 C                        |        |           |        |      |           |
 +------------------------+------------------------------+--------+-----------+--------+------+-----------+
-| offset before trim     | mid code, as above           | -2.50  |           | 1.68   | mV   | extracted |
-|                        |                              |        |           |        |      | core      |
+| offset before trim     | mid code, as above; the      | -2.50  |           | 1.68   | mV   | extracted |
+|                        | range of those 30 samples,   |        |           |        |      | core      |
+|                        | not a bound                  |        |           |        |      |           |
 +------------------------+------------------------------+--------+-----------+--------+------+-----------+
 | offset sigma before    | typ corner, 30 samples,      | 0.85   |           | 0.89   | mV   | extracted |
 | trim                   | input 0.8 V, at -40 C and    |        |           |        |      | core      |
-|                        | 125 C                        |        |           |        |      |           |
+|                        | 125 C; an estimate from 30   |        |           |        |      |           |
+|                        | samples, 95 % interval       |        |           |        |      |           |
+|                        | 0.7 mV to 1.2 mV             |        |           |        |      |           |
 +------------------------+------------------------------+--------+-----------+--------+------+-----------+
 | offset drift after     | no mismatch, against 27 C,   | -0.010 |           | 0.037  | mV   | extracted |
 | trim                   | at -40 C and 125 C           |        |           |        |      | core      |

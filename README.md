@@ -42,8 +42,8 @@ stays in signoff/pending; no row of the specification judges it.
 | Row | Limit | typ | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
 | offset_trimmed (mV) | within 2 | -0.24 to 0.19 | -0.19 to 0.30 | -0.37 to 0.06 | extracted core | met, 180 of 180 runs |
-| offset_untrimmed (mV) | within 8 | -2.35 to 1.60 | -2.28 to 1.68 | -2.50 to 1.47 | extracted core | met |
-| offset_sigma (mV), own | at most 0.9 | 0.85 to 0.89 | | | extracted core | met, 30 samples |
+| offset_untrimmed (mV) | within 8 | -2.35 to 1.60 | -2.28 to 1.68 | -2.50 to 1.47 | extracted core | met; the range of the 30 samples, not a bound |
+| offset_sigma (mV), own | at most 0.9 | 0.85 to 0.89 | | | extracted core | met by these 30 samples; an estimate with a 95 % interval of 0.7 to 1.2 |
 | offset_drift (mV), own | within 0.3 | -0.007 to 0.018 | -0.010 to 0.021 | -0.009 to 0.037 | extracted core, no mismatch | met |
 | psrr (dB) | at least 40 | 70.6 to 71.0 | 71.3 to 72.6 | 63.6 to 65.1 | extracted core | met |
 | psrr_mux (dB), own | at least 60 | 71.6 to 72.6 | 76.0 to 76.4 | 63.6 to 65.2 | extracted core through mux8 | met |
