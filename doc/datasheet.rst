@@ -185,9 +185,9 @@ Curves), which runs each corner at its own temperature only.
 +------------------------+------------------------------+--------+-----------+--------+------+-----------+
 | offset sigma before    | typ corner, 30 samples,      | 0.85   |           | 0.89   | mV   | extracted |
 | trim                   | input 0.8 V, at -40 C and    |        |           |        |      | core      |
-|                        | 125 C; an estimate from 30   |        |           |        |      |           |
-|                        | samples, 95 % interval       |        |           |        |      |           |
-|                        | 0.7 mV to 1.2 mV             |        |           |        |      |           |
+|                        | 125 C; an estimate, 95 %     |        |           |        |      |           |
+|                        | chi-square interval 0.7 mV   |        |           |        |      |           |
+|                        | to 1.2 mV                    |        |           |        |      |           |
 +------------------------+------------------------------+--------+-----------+--------+------+-----------+
 | offset drift after     | no mismatch, against 27 C,   | -0.010 |           | 0.037  | mV   | extracted |
 | trim                   | at -40 C and 125 C           |        |           |        |      | core      |
